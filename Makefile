@@ -1,0 +1,39 @@
+# ==============================================================================
+# Makefile  Simulation, tests and sign-off of the RASTIA front end
+# ==============================================================================
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIG  := signoff/rastia.toml
+BENCHES := dc ac zin loop bufloop wake startup idd pd offset noise
+PYTHON  ?= python3
+
+.PHONY: all sim test unit signoff pending clean
+
+all: test
+
+# ---------------------------------------------------------------- main job
+# Every bench of the whole circuit at the typical corner, one after another.
+sim:
+	@for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+# ---------------------------------------------------------------- tests
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build .pytest_cache rastia/__pycache__ tests/__pycache__

@@ -1,0 +1,29 @@
+* RASTIA DC transfer, each range
+.param rng=0 iin=0 csrc=10p idark=1
+.param ifs={rng > 0.5 ? 100u : 10u}
+.param rnom={rng > 0.5 ? 5k : 50k}
+.csparam ifs={ifs}
+.csparam rnom={rnom}
+.include $ROOT/benches/fixture.inc
+
+VDDA     VDDA      0     {vdd}
+VDDD     VDDD      0     {vddd}
+VEN      en_source 0     {vddd}
+REN      en_source EN    200
+IREF     0         IBIAS 10u
+RREF     IBIAS     0     10Meg
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "ifs $&ifs rnom $&rnom" > dc_meta.txt
+let step = ifs / 20
+let start = -ifs - step
+let stop = ifs + step
+dc IPH $&start $&stop $&step
+let iin_total = vpin#branch
+wrdata dc.txt iin_total v(vout) v(vmid)
+.endc
+.end

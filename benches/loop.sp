@@ -1,0 +1,66 @@
+* RASTIA input conveyor loop gain, Tian probe between X and XS
+.param rng=0 iin=0 csrc=10p idark=1
+.param ifs={rng > 0.5 ? 100u : 10u}
+.csparam ifs={ifs}
+
+* ---------------------------------------------------------------- circuit
+* The top cell joins X and XS at IIN, so the blocks are placed here with the
+* probe between them. Every other connection is the top cell's.
+XLSEN    EN     VDDD   VDDA   0      en_hv  enb_hv                                    rastia_ls
+XLSRNG   RANGE  VDDD   VDDA   0      rng_hv rngb_hv                                   rastia_ls
+XBIAS    VDDA   0      IBIAS  en_hv  enb_hv rng_hv rngb_hv vbp vbph vbpc vbn vbnc     rastia_bias
+XCCII    VDDA   0      VMID   IIN    xs     z      en_hv   enb_hv rng_hv rngb_hv vbp vbph vbpc rastia_ccii
+XRANGE   VDDA   0      VMID   z      sense  rng_hv rngb_hv                            rastia_range
+XBUF     VDDA   0      sense  VOUT   VOUT   en_hv  enb_hv  vbp vbpc vbn vbnc          rastia_buf
+
+VPROBE   xs     IIN    dc 0 ac 0
+IPROBE   0      xs     dc 0 ac 0
+
+* ---------------------------------------------------------------- fixture
+VVMID    vmid_source  0      {vmid}
+RVMID    vmid_source  VMID   2
+CLOAD    VOUT         0      5p
+IPH      0            IIN    dc {iin}
+CPD      IIN          0      {csrc}
+BDARK    IIN          0      I={idark*100p*pow(2, (temper - 27) / 8)}
+VRANGE   range_source 0      {rng * vddd}
+RRANGE   range_source RANGE  200
+VDDA     VDDA         0      {vdd}
+VDDD     VDDD         0      {vddd}
+VEN      en_source    0      {vddd}
+REN      en_source    EN     200
+IREF     0            IBIAS  10u
+RREF     IBIAS        0      10Meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach point 1 2 3
+  let level = ($point - 2) * ifs
+  alter IPH dc = $&level
+  op
+  alter VPROBE acmag = 1
+  alter IPROBE acmag = 0
+  ac dec 20 1k 1g
+  let vv_re = real(v(xs))
+  let vv_im = imag(v(xs))
+  let iv_re = real(vprobe#branch)
+  let iv_im = imag(vprobe#branch)
+  set voltage_run = $curplot
+  alter VPROBE acmag = 0
+  alter IPROBE acmag = 1
+  ac dec 20 1k 1g
+  let vv_re = {$voltage_run}.vv_re
+  let vv_im = {$voltage_run}.vv_im
+  let iv_re = {$voltage_run}.iv_re
+  let iv_im = {$voltage_run}.iv_im
+  let vi_re = real(v(xs))
+  let vi_im = imag(v(xs))
+  let ii_re = real(vprobe#branch)
+  let ii_im = imag(vprobe#branch)
+  set file = "loop_{$point}.txt"
+  wrdata $file vv_re vv_im iv_re iv_im vi_re vi_im ii_re ii_im
+end
+.endc
+.end

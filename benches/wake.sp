@@ -1,0 +1,29 @@
+* RASTIA wake-up from EN with the input held through power-down
+.param rng=0 iin=-10u csrc=10p idark=1
+.param t_enable=2u
+.csparam t_enable={t_enable}
+.include $ROOT/benches/fixture.inc
+
+VDDA     VDDA      0     {vdd}
+VDDD     VDDD      0     {vddd}
+VEN      en_source 0     pwl(0 0 {t_enable} 0 {t_enable + 2n} {vddd})
+REN      en_source EN    200
+IREF     0         IBIAS pwl(0 0 {t_enable} 0 {t_enable + 2n} 10u)
+RREF     IBIAS     0     10Meg
+
+* Power-down leaves nodes that float, and the operating point at ss_cold then
+* fails. A 1 TOhm shunt on every node gives them a DC path and draws
+* picoamps, well below what the wake-up moves.
+.options rshunt=1e12
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+let start = t_enable + 1n
+echo "start $&start" > wake_run_meta.txt
+tran 2n 10u
+linearize v(vout) v(vmid)
+wrdata wake_run.txt v(vout) v(vmid)
+.endc
+.end

@@ -1,0 +1,28 @@
+* RASTIA input impedance at IIN
+.param rng=0 iin=0 csrc=10p idark=1
+.param ifs={rng > 0.5 ? 100u : 10u}
+.csparam ifs={ifs}
+.include $ROOT/benches/fixture.inc
+
+VDDA     VDDA      0     {vdd}
+VDDD     VDDD      0     {vddd}
+VEN      en_source 0     {vddd}
+REN      en_source EN    200
+IREF     0         IBIAS 10u
+RREF     IBIAS     0     10Meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach point 1 2 3
+  let level = ($point - 2) * ifs
+  alter IPH dc = $&level
+  op
+  ac dec 20 10k 1meg
+  let mag = vm(iin)
+  set file = "zin_{$point}.txt"
+  wrdata $file mag
+end
+.endc
+.end

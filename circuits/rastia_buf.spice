@@ -1,0 +1,74 @@
+* ==============================================================================
+* rastia_buf.spice  Rail-to-rail follower driving the ADC sampling load
+* ==============================================================================
+.subckt rastia_buf VDDA VSS Y X XF EN ENB VBP VBPC VBN VBNC
+
+* ---------------------------------------------------------------- NMOS input pair
+* Bulk tied to the common source in an isolated p-well, so Cgb is bootstrapped
+* and the pair keeps working up to 2.38 V without body effect.
+XMNT     NS     VBN    VSS    VSS    sg13_hv_nmos w=16u  l=2u          $ 10 uA, two units
+XMNY     FR     Y      NS     NS     sg13_hv_nmos w=24u  l=3u          $ 1.2 mV pair sigma, moderate inversion
+XMNF     FL     XF     NS     NS     sg13_hv_nmos w=24u  l=3u          $ matches XMNY
+
+* ---------------------------------------------------------------- PMOS input pair
+XMPT     PS     VBP    VDDA   VDDA   sg13_hv_pmos w=20u  l=2u          $ 5 uA unit, no cascode for headroom at low Y
+XMPY     BR     Y      PS     PS     sg13_hv_pmos w=32u  l=2u          $ 0.8 mV pair sigma
+XMPF     BL     XF     PS     PS     sg13_hv_pmos w=32u  l=2u          $ matches XMPY
+
+* ---------------------------------------------------------------- folded cascode sources
+* Each source carries the sum of both tails (15 uA), so neither slew
+* direction is starved when one side of the NMOS pair takes its whole tail.
+XMTL     FL     VBP    VDDA   VDDA   sg13_hv_pmos w=60u  l=2u          $ 15 uA, three units
+XMTR     FR     VBP    VDDA   VDDA   sg13_hv_pmos w=60u  l=2u          $ 15 uA, three units
+XMTLC    VCN    VBPC   FL     VDDA   sg13_hv_pmos w=60u  l=1u          $ cascode, same density as the units
+XMTRC    G      VBPC   FR     VDDA   sg13_hv_pmos w=60u  l=1u          $ cascode
+
+* ---------------------------------------------------------------- NMOS cascode mirror
+* The mirror runs at about 0.6 V overdrive. The long narrow devices keep its
+* offset share under 1 mV and its pole near 70 MHz.
+XMBL     BL     D      VSS    VSS    sg13_hv_nmos w=3.6u l=5u          $ high overdrive for matching and speed
+XMBR     BR     D      VSS    VSS    sg13_hv_nmos w=3.6u l=5u          $ matches XMBL
+XMBLC    D      VCN    BL     VSS    sg13_hv_nmos w=16u  l=1u          $ cascode, low Vgs
+XMBRC    G      VCN    BR     VSS    sg13_hv_nmos w=16u  l=1u          $ cascode
+
+* The left branch current drops about 0.35 V across XRCB, which lifts the
+* cascode gates above the mirror gate without a bias branch of its own.
+XRCB     VCN    D      VSS           rhigh w=1u l=24u                  $ about 33 kOhm
+
+* ---------------------------------------------------------------- output stage
+XMOP     PO     G      VDDA   VDDA   sg13_hv_pmos w=130u l=0.5u ng=20  $ about 1 mS at 85 uA for the output pole
+XMOS     X      ENB    PO     VDDA   sg13_hv_pmos w=32u  l=1u   ng=4   $ series switch, L=1u for X leakage
+XMON     X      VBN    NO     VSS    sg13_hv_nmos w=136u l=2u   ng=17  $ 85 uA, seventeen units, sets the falling slew
+XMONS    NO     EN     VSS    VSS    sg13_hv_nmos w=40u  l=1u   ng=4   $ series switch, L=1u for X leakage
+
+* The switch sits on the drain side of XMOP. On the source side it would
+* degenerate the output device, and the stack would not hold the leakage of
+* the short channel at 3.6 V.
+
+* ---------------------------------------------------------------- compensation
+XRZ      G      GZ     VSS           rppd  w=1u l=36u                  $ about 9.5 kOhm, zero near the output pole
+XCC      GZ     X                    cap_cmim w=26u l=26u              $ 1.0 pF Miller capacitor
+
+* ---------------------------------------------------------------- power-down
+XMGU     G      EN     VDDA   VDDA   sg13_hv_pmos w=2u   l=1u          $ holds the output gate at VDDA, long L for leakage
+
+* ---------------------------------------------------------------- wire estimates
+* Estimated wire loads, removed once the cell is drawn
+XCwX     X      VSS    cparasitic c=60f
+XCwXF    XF     VSS    cparasitic c=20f
+XCwY     Y      VSS    cparasitic c=30f
+XCwG     G      VSS    cparasitic c=20f
+XCwGZ    GZ     VSS    cparasitic c=10f
+XCwPO    PO     VSS    cparasitic c=15f
+XCwNO    NO     VSS    cparasitic c=15f
+XCwFL    FL     VSS    cparasitic c=15f
+XCwFR    FR     VSS    cparasitic c=15f
+XCwBL    BL     VSS    cparasitic c=15f
+XCwBR    BR     VSS    cparasitic c=15f
+XCwNS    NS     VSS    cparasitic c=15f
+XCwPS    PS     VSS    cparasitic c=15f
+XCwD     D      VSS    cparasitic c=15f
+XCwVCN   VCN    VSS    cparasitic c=15f
+XCwVBP   VBP    VSS    cparasitic c=30f
+XCwVBN   VBN    VSS    cparasitic c=30f
+.ends rastia_buf
