@@ -18,7 +18,10 @@ sim:
 	done
 
 # ---------------------------------------------------------------- tests
-test: unit signoff pending
+# The pending list is printed whatever the verdict, then the verdict stands.
+test: unit
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -44,9 +44,9 @@ XBCL     B      B      VDDA   VDDA   sg13_hv_pmos w=4u   l=1u          $ a sixti
 * The high range's MA2 runs at four times the current, so its own 1/gm
 * leaves more of RZ1 and RZ2 for the zero. XSWZ shorts RZ2 there.
 XRZ1     A      AC1    VSS           rppd w=1u l=23u                   $ 6 kOhm for the high range
-XRZ2     AC1    AC     VSS           rppd w=1u l=21u b=3               $ 22 kOhm more, zero near 6 MHz in the low range
+XRZ2     AC1    AC     VSS           rppd w=1u l=19u b=3               $ 20 kOhm more, zero near 4 MHz in the low range
 XSWZ     AC     RNGB   AC1    VDDA   sg13_hv_pmos w=10u  l=0.5u        $ about 400 Ohm at the level of A
-XCC      AC     B                    cap_cmim w=28u l=28u              $ 1.2 pF Miller capacitor
+XCC      AC     B                    cap_cmim w=34u l=34u              $ 1.7 pF Miller capacitor
 
 * ---------------------------------------------------------------- NMOS cascode mirror X to Z
 XMD      M      M      VSS    VSS    sg13_hv_nmos w=18u  l=2u  ng=2    $ half of MN4, sets the mirror gate
