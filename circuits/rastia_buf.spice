@@ -3,17 +3,18 @@
 * ==============================================================================
 .subckt rastia_buf VDDA VSS Y X XF EN ENB VBP VBPC VBN VBNC
 
-* ---------------------------------------------------------------- NMOS input pair
-* Bulk tied to the common source in an isolated p-well, so Cgb is bootstrapped
-* and the pair keeps working up to 2.38 V without body effect.
+* ---------------------------------------------------------------- input pairs
+* Both pairs have their bulk on the supply rails. With the bulk on the common
+* source, Cgb joins Cgs between Y and XF, and through the 50 kOhm range node
+* that capacitance adds a loop pole near 15 MHz. On the rails it loads Y to
+* ground instead, which only filters the input.
 XMNT     NS     VBN    VSS    VSS    sg13_hv_nmos w=16u  l=2u          $ 10 uA, two units
-XMNY     FR     Y      NS     NS     sg13_hv_nmos w=24u  l=3u          $ 1.2 mV pair sigma, moderate inversion
-XMNF     FL     XF     NS     NS     sg13_hv_nmos w=24u  l=3u          $ matches XMNY
+XMNY     FR     Y      NS     VSS    sg13_hv_nmos w=24u  l=3u          $ 1.2 mV pair sigma, moderate inversion
+XMNF     FL     XF     NS     VSS    sg13_hv_nmos w=24u  l=3u          $ matches XMNY
 
-* ---------------------------------------------------------------- PMOS input pair
 XMPT     PS     VBP    VDDA   VDDA   sg13_hv_pmos w=20u  l=2u          $ 5 uA unit, no cascode for headroom at low Y
-XMPY     BR     Y      PS     PS     sg13_hv_pmos w=32u  l=2u          $ 0.8 mV pair sigma
-XMPF     BL     XF     PS     PS     sg13_hv_pmos w=32u  l=2u          $ matches XMPY
+XMPY     BR     Y      PS     VDDA   sg13_hv_pmos w=32u  l=2u          $ 0.8 mV pair sigma
+XMPF     BL     XF     PS     VDDA   sg13_hv_pmos w=32u  l=2u          $ matches XMPY
 
 * ---------------------------------------------------------------- folded cascode sources
 * Each source carries the sum of both tails (15 uA), so neither slew
@@ -36,7 +37,7 @@ XMBRC    G      VCN    BR     VSS    sg13_hv_nmos w=16u  l=1u          $ cascode
 XRCB     VCN    D      VSS           rhigh w=1u l=24u                  $ about 33 kOhm
 
 * ---------------------------------------------------------------- output stage
-XMOP     PO     G      VDDA   VDDA   sg13_hv_pmos w=130u l=0.5u ng=20  $ about 1 mS at 85 uA for the output pole
+XMOP     PO     G      VDDA   VDDA   sg13_hv_pmos w=160u l=0.4u ng=20  $ about 1.1 mS at 85 uA for the output pole
 XMOS     X      ENB    PO     VDDA   sg13_hv_pmos w=32u  l=1u   ng=4   $ series switch, L=1u for X leakage
 XMON     X      VBN    NO     VSS    sg13_hv_nmos w=136u l=2u   ng=17  $ 85 uA, seventeen units, sets the falling slew
 XMONS    NO     EN     VSS    VSS    sg13_hv_nmos w=40u  l=1u   ng=4   $ series switch, L=1u for X leakage
@@ -47,7 +48,7 @@ XMONS    NO     EN     VSS    VSS    sg13_hv_nmos w=40u  l=1u   ng=4   $ series 
 
 * ---------------------------------------------------------------- compensation
 XRZ      G      GZ     VSS           rppd  w=1u l=36u                  $ about 9.5 kOhm, zero near the output pole
-XCC      GZ     X                    cap_cmim w=26u l=26u              $ 1.0 pF Miller capacitor
+XCC      GZ     X                    cap_cmim w=28u l=28u              $ 1.18 pF, bounded by the 15 uA slew current
 
 * ---------------------------------------------------------------- power-down
 XMGU     G      EN     VDDA   VDDA   sg13_hv_pmos w=2u   l=1u          $ holds the output gate at VDDA, long L for leakage
