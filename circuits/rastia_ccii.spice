@@ -7,7 +7,7 @@
 * The kit's LVS can not connect an isolbox ring, so M1, MA1 and MA2 keep
 * their bulk at VSS and run in weak inversion to hold down the body effect.
 * The replica still cancels the Y-to-X shift because X stays at Y.
-* MA1 carries more than the low range's full scale, and MA1 with XPXH more
+* MA1 carries more than the low range's full scale, and MA1 with MA1H more
 * than the high range's, so a collapsed A node can not hold X low. MA2 is
 * referred to Y, not X, so that a railed A node still turns the mirror on.
 XM1      G      G      Y      VSS    sg13_hv_nmos w=160u l=1u  ng=8    $ replica of MA1, weak inversion at 15 uA
@@ -40,9 +40,9 @@ XPB      B      VBP    VDDA   VDDA   sg13_hv_pmos w=40u  l=2u  ng=2    $ 10 uA, 
 XBCL     B      B      VDDA   VDDA   sg13_hv_pmos w=4u   l=1u          $ a sixtieth of MA3's W/L
 
 * ---------------------------------------------------------------- compensation
-* Miller capacitor across MA2 with a series zero resistor
-* The high range's MA2 runs at four times the current, so its own 1/gm
-* leaves more of RZ1 and RZ2 for the zero. XSWZ shorts RZ2 there.
+* Miller capacitor across MA2 with a series zero resistor. The high range
+* crosses over higher, because MA1H moves the X pole up, and wants its zero
+* higher too, so XSWZ shorts RZ2 there.
 XRZ1     A      AC1    VSS           rppd w=1u l=23u                   $ 6 kOhm for the high range
 XRZ2     AC1    AC     VSS           rppd w=1u l=19u b=3               $ 20 kOhm more, zero near 4 MHz in the low range
 XSWZ     AC     RNGB   AC1    VDDA   sg13_hv_pmos w=10u  l=0.5u        $ about 400 Ohm at the level of A
@@ -92,4 +92,14 @@ XCwA     A      VSS    cparasitic c=15f
 XCwB     B      VSS    cparasitic c=20f
 XCwM     M      VSS    cparasitic c=40f
 XCwVCN   VCN    VSS    cparasitic c=30f
+XCwS3    S3     VSS    cparasitic c=15f
+XCwDH    DH     VSS    cparasitic c=40f
+XCwSH    SH     VSS    cparasitic c=10f
+XCwSHZ   SHZ    VSS    cparasitic c=10f
+XCwAC    AC     VSS    cparasitic c=10f
+XCwAC1   AC1    VSS    cparasitic c=10f
+XCwNX    NX     VSS    cparasitic c=15f
+XCwNZ    NZ     VSS    cparasitic c=15f
+XCwPZ    PZ     VSS    cparasitic c=10f
+XCwSS    SS     VSS    cparasitic c=10f
 .ends rastia_ccii

@@ -34,7 +34,7 @@ The faults, their fixes and what covers them are listed in the following table.
      - high
      - A zero resistor in series with the Miller capacitor (RZ1, RZ2, CC), switched by
        range, with the loop gain set by MA3's source resistor RS3
-     - loop bench at -FS, 0 and +FS, 1 and 20 pF, both ranges: 47.2 degrees worst
+     - loop bench at -FS, 0 and +FS, 1 and 20 pF, both ranges: 47.3 degrees worst
        (ff_hot, 20 pF, 50 kOhm range); row pm_conveyor met
    * - R2
      - Replica headroom at ss_cold with the body effect: the PMOS source above the
@@ -59,12 +59,12 @@ The faults, their fixes and what covers them are listed in the following table.
      - Loop gain at -FS, where the X mirror carries least current
      - high
      - zin, ac and loop run at -FS, 0 and +FS and print the worst
-     - zin worst 82.9 Ohm (ss_cold, 50 kOhm range); ac worst 1.96 MHz; loop as R1
+     - zin worst 83.1 Ohm (ss_cold, 50 kOhm range); ac worst 1.94 MHz; loop as R1
    * - R5
      - Start-up timed from the start of a 10 us ramp
      - medium
      - t_start is timed from the end of the ramp
-     - startup bench: 1.84 us worst (ss_cold); row startup met
+     - startup bench: 1.88 us worst (ss_cold); row startup met
    * - R6
      - Level shifters settling by mismatch with VDDD absent
      - medium
@@ -88,7 +88,7 @@ The faults, their fixes and what covers them are listed in the following table.
 3 Smaller findings
 ==================
 
-The wake-up items were budgeted at 2.4 us. The wake bench measured 2.78 us at ss_cold
+The wake-up items were budgeted at 2.4 us. The wake bench measured 2.81 us at ss_cold
 with light at full scale, which is inside the 3 us limit with less margin than
 budgeted, because the conveyor's Miller capacitor slews from its power-down state.
 

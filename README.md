@@ -58,19 +58,19 @@ a model. The worst value over corners and inputs is listed in the following tabl
 
 | Row            | Limit            | Worst         | Where                      | Status   |
 |----------------|------------------|---------------|----------------------------|----------|
-| zin            | <= 100 Ohm       | 82.9 Ohm      | ss_cold, 50 kOhm range     | met      |
-| bw_50k         | >= 1 MHz         | 1.96 MHz      | ss_cold                    | met      |
+| zin            | <= 100 Ohm       | 83.1 Ohm      | ss_cold, 50 kOhm range     | met      |
+| bw_50k         | >= 1 MHz         | 1.94 MHz      | ss_cold                    | met      |
 | inl            | <= 0.5 %FS       | 0.165 %FS     | ss_cold, 50 kOhm range     | met      |
-| wakeup         | <= 3 us          | 2.78 us       | ss_cold, I_IN = -10 uA     | met      |
+| wakeup         | <= 3 us          | 2.81 us       | ss_cold, I_IN = -10 uA     | met      |
 | idd_active     | <= 800 uA        | 592 uA        | tt, 5 kOhm range           | met      |
 | idd_pd         | <= 100 nA        | 8.7 nA        | ff_hot                     | met      |
 | offset_sigma   | <= 10 mV         | 16.98 mV      | ss_cold (10.59 mV at tt)   | missed   |
 | transfer_tt    | <= 3 %FS         | 0.74 %FS      | tt, 50 kOhm range          | met      |
 | rt_50k         | 31 to 76 kOhm    | 32.8 to 72.5  | ff_hot to ss_cold          | met      |
 | rt_5k          | 4.3 to 5.8 kOhm  | 4.54 to 5.43  | ff_hot to ss_cold          | met      |
-| pm_conveyor    | >= 45 deg        | 47.2 deg      | ff_hot, 20 pF, 50 kOhm     | met      |
+| pm_conveyor    | >= 45 deg        | 47.3 deg      | ff_hot, 20 pF, 50 kOhm     | met      |
 | pm_buffer      | >= 45 deg        | 54.9 deg      | ff_hot                     | met      |
-| startup        | <= 10 us         | 1.86 us       | ss_cold, 50 kOhm range     | met      |
+| startup        | <= 10 us         | 1.88 us       | ss_cold, 50 kOhm range     | met      |
 | noise (stretch)| <= 8 pA/rtHz     | 3.98 pA/rtHz  | ff_hot, a .noise estimate  | met      |
 | bw_5k (stretch)| >= 5 MHz         | 14.5 MHz      | ss_cold                    | met      |
 | model_bw       | <= 10 %          | not built     |                            | pending  |
