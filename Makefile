@@ -12,10 +12,13 @@ all: test
 
 # ---------------------------------------------------------------- main job
 # Every bench of the whole circuit at the typical corner, one after another.
+# All benches run, and the exit status is non-zero if any row was missed.
 sim:
-	@for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	@status=0; \
+	for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt || status=1; \
+	done; \
+	exit $$status
 
 # ---------------------------------------------------------------- tests
 # The pending list is printed whatever the verdict, then the verdict stands.

@@ -86,7 +86,7 @@ Two commands serve a fresh machine with the kit, ngspice and signoff installed:
 
 | Command     | What it does                                                                 |
 |-------------|------------------------------------------------------------------------------|
-| `make sim`  | runs every bench of the whole circuit at the typical corner (`signoff sim`)   |
+| `make sim`  | runs every bench of the whole circuit at the typical corner (`signoff sim`), and ends non-zero while a row is missed there (offset_sigma now) |
 | `make test` | runs the unit tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` installs the Python packages (numpy, scipy, pytest) and the Debian packages
