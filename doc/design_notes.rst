@@ -56,16 +56,25 @@ X impedance. The failures below were met on the way.
   and MA3 is wider.
 
 1.8 Isolated p-well not usable
-  An sg13_hv NMOS inside the kit's isolbox passed DRC but failed the kit's LVS, because
-  the isolbox ring can not be connected in the kit's deck. M1, MA1 and MA2 keep the bulk
-  at VSS and run in weak inversion. At ss_cold the sources above G and A keep 0.28 V and
-  0.27 V.
+  An sg13_hv NMOS (w=10u, l=1u) was placed inside the kit's isolbox with a ptap1 tying
+  the well to the source, from the kit's PCells by a klayout.db script outside the
+  project. It passed the kit's DRC but failed the kit's LVS with a port mismatch between
+  the isolbox's nBuLay terminal and the ring's net. The PCell draws the diode
+  recognition layer over the ring, which keeps the ring's contacts from forming an
+  ntap, and the deck does not join nBuLay to NWell, so the ring can not be connected.
+  M1, MA1 and MA2 therefore keep the bulk at VSS and run in weak inversion. At ss_cold
+  the sources above G and A keep 0.28 V and 0.27 V.
 
 1.9 Offset (open)
   The mirror devices are 72 um2, because the mirror diode's pole must stay above the
   loop's crossover, and the offset sigma is 16.98 mV at ss_cold against 10 mV. This is
   the first of the recorded attempts. Larger matched devices need range-switched mirror
   segments or degeneration that keeps the mirror pole high.
+
+1.10 Junction areas
+  Every MOS device leaves as, ad, ps and pd at 0, so the kit's device subcircuits
+  compute the junction areas and perimeters from w and ng. Each cell adds estimated
+  wire loads on its nets as the kit's cparasitic element, to be removed once it is drawn.
 
 2 Bias cell and level shifter
 =============================
