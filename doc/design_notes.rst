@@ -136,7 +136,14 @@ X impedance. The failures below were met on the way.
   source, the pairs' gate capacitance fed XF back onto Y and added a pole near the
   crossover. The pair bulks now go to the rails, the output PMOS is larger and the Miller
   capacitor 1.18 pF, which gives 54.9 degrees at ff_hot. The input capacitance at Y rose
-  to about 0.2 pF.
+  to about 0.2 pF. Moving only the NMOS pair's bulk left 48.8 degrees at ff_hot, so the
+  PMOS pair's bulk moved too.
+
+4.6 Larger zero and larger Miller capacitor
+  A longer zero resistor helped only from a 50 kOhm source and gave 3 to 5.7 dB of
+  closed-loop peaking from 1 kOhm, so it was kept. A Miller capacitor of 1.35 to 1.7 pF
+  dropped the slew to 8.1 to 9.6 V/us, because 15 uA slews it, so it stays at 1.18 pF
+  and the output device was enlarged instead.
 
 5 Testbenches
 =============
