@@ -11,11 +11,6 @@ REN      en_source EN    200
 IREF     0         IBIAS pwl(0 0 {t_enable} 0 {t_enable + 2n} 10u)
 RREF     IBIAS     0     10Meg
 
-* Power-down leaves nodes that float, and the operating point at ss_cold then
-* fails. A 1 TOhm shunt on every node gives them a DC path and draws
-* picoamps, well below what the wake-up moves.
-.options rshunt=1e12
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -17,8 +17,8 @@ XMsink      nsink   VBN     VSS     VSS   sg13_hv_nmos w=32u   l=2u    ng=4   $ 
 
 * PMOS reference, four units
 XRpc        VBP     VBPC    VSS           rhigh        w=1u    l=12.5u        $ 19 kOhm, 0.37 V headroom at 20 uA
-XMpc        VBP     VBPC    pref    VDDA  sg13_hv_pmos w=80u   l=1u    ng=4   $ four VBPC units
-XMp         pref    VBP     VDDA    VDDA  sg13_hv_pmos w=80u   l=2u    ng=4   $ four VBP units
+XMpc        VBP     VBPC    pref    VDDA  sg13_hv_pmos w=80u   l=1u    ng=8   $ four VBPC units
+XMp         pref    VBP     VDDA    VDDA  sg13_hv_pmos w=80u   l=2u    ng=8   $ four VBP units
 
 * ----------------------------------------------------------------- range switch
 XMrng       VBPH    RNGB    VBP     VDDA  sg13_hv_pmos w=4u    l=0.4u  ng=1   $ VBPH settles within 0.5 us

@@ -8,29 +8,29 @@
 * source, Cgb joins Cgs between Y and XF, and through the 50 kOhm range node
 * that capacitance adds a loop pole near 15 MHz. On the rails it loads Y to
 * ground instead, which only filters the input.
-XMNT     NS     VBN    VSS    VSS    sg13_hv_nmos w=16u  l=2u          $ 10 uA, two units
-XMNY     FR     Y      NS     VSS    sg13_hv_nmos w=24u  l=3u          $ 1.2 mV pair sigma, moderate inversion
-XMNF     FL     XF     NS     VSS    sg13_hv_nmos w=24u  l=3u          $ matches XMNY
+XMNT     NS     VBN    VSS    VSS    sg13_hv_nmos w=16u  l=2u   ng=2   $ 10 uA, two units
+XMNY     FR     Y      NS     VSS    sg13_hv_nmos w=24u  l=3u   ng=3   $ 1.2 mV pair sigma, moderate inversion
+XMNF     FL     XF     NS     VSS    sg13_hv_nmos w=24u  l=3u   ng=3   $ matches XMNY
 
-XMPT     PS     VBP    VDDA   VDDA   sg13_hv_pmos w=20u  l=2u          $ 5 uA unit, no cascode for headroom at low Y
-XMPY     BR     Y      PS     VDDA   sg13_hv_pmos w=32u  l=2u          $ 0.8 mV pair sigma
-XMPF     BL     XF     PS     VDDA   sg13_hv_pmos w=32u  l=2u          $ matches XMPY
+XMPT     PS     VBP    VDDA   VDDA   sg13_hv_pmos w=20u  l=2u   ng=2   $ 5 uA unit, no cascode for headroom at low Y
+XMPY     BR     Y      PS     VDDA   sg13_hv_pmos w=32u  l=2u   ng=4   $ 0.8 mV pair sigma
+XMPF     BL     XF     PS     VDDA   sg13_hv_pmos w=32u  l=2u   ng=4   $ matches XMPY
 
 * ---------------------------------------------------------------- folded cascode sources
 * Each source carries the sum of both tails (15 uA), so neither slew
 * direction is starved when one side of the NMOS pair takes its whole tail.
-XMTL     FL     VBP    VDDA   VDDA   sg13_hv_pmos w=60u  l=2u          $ 15 uA, three units
-XMTR     FR     VBP    VDDA   VDDA   sg13_hv_pmos w=60u  l=2u          $ 15 uA, three units
-XMTLC    VCN    VBPC   FL     VDDA   sg13_hv_pmos w=60u  l=1u          $ cascode, same density as the units
-XMTRC    G      VBPC   FR     VDDA   sg13_hv_pmos w=60u  l=1u          $ cascode
+XMTL     FL     VBP    VDDA   VDDA   sg13_hv_pmos w=60u  l=2u   ng=6   $ 15 uA, three units
+XMTR     FR     VBP    VDDA   VDDA   sg13_hv_pmos w=60u  l=2u   ng=6   $ 15 uA, three units
+XMTLC    VCN    VBPC   FL     VDDA   sg13_hv_pmos w=60u  l=1u   ng=6   $ cascode, same density as the units
+XMTRC    G      VBPC   FR     VDDA   sg13_hv_pmos w=60u  l=1u   ng=6   $ cascode
 
 * ---------------------------------------------------------------- NMOS cascode mirror
 * The mirror runs at about 0.6 V overdrive. The long narrow devices keep its
 * offset share under 1 mV and its pole near 70 MHz.
 XMBL     BL     D      VSS    VSS    sg13_hv_nmos w=3.6u l=5u          $ high overdrive for matching and speed
 XMBR     BR     D      VSS    VSS    sg13_hv_nmos w=3.6u l=5u          $ matches XMBL
-XMBLC    D      VCN    BL     VSS    sg13_hv_nmos w=16u  l=1u          $ cascode, low Vgs
-XMBRC    G      VCN    BR     VSS    sg13_hv_nmos w=16u  l=1u          $ cascode
+XMBLC    D      VCN    BL     VSS    sg13_hv_nmos w=16u  l=1u   ng=2   $ cascode, low Vgs
+XMBRC    G      VCN    BR     VSS    sg13_hv_nmos w=16u  l=1u   ng=2   $ cascode
 
 * The left branch current drops about 0.35 V across XRCB, which lifts the
 * cascode gates above the mirror gate without a bias branch of its own.
@@ -51,7 +51,16 @@ XRZ      G      GZ     VSS           rppd  w=1u l=36u                  $ about 9
 XCC      GZ     X                    cap_cmim w=28u l=28u              $ 1.18 pF, bounded by the 15 uA slew current
 
 * ---------------------------------------------------------------- power-down
+* In power-down every node but X is held at a rail. The fold nodes are
+* pulled low and the mirror drains high, and each pair's tail follows them
+* through the input device on Y, so no pair conducts between two pulls.
 XMGU     G      EN     VDDA   VDDA   sg13_hv_pmos w=2u   l=1u          $ holds the output gate at VDDA, long L for leakage
+XMDD     D      ENB    VSS    VSS    sg13_hv_nmos w=1u   l=2u          $ mirror gate, VCN follows through XRCB
+XMFLD    FL     ENB    VSS    VSS    sg13_hv_nmos w=1u   l=2u          $ small, only holds the node
+XMFRD    FR     ENB    VSS    VSS    sg13_hv_nmos w=1u   l=2u          $ matches XMFLD
+XMBLU    BL     EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=2u          $ small, only holds the node
+XMBRU    BR     EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=2u          $ matches XMBLU
+XMPOU    PO     EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=2u          $ small, only holds the node
 
 * ---------------------------------------------------------------- wire estimates
 * Estimated wire loads, removed once the cell is drawn

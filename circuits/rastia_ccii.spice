@@ -10,29 +10,28 @@
 * MA1 carries more than the low range's full scale, and MA1 with MA1H more
 * than the high range's, so a collapsed A node can not hold X low. MA2 is
 * referred to Y, not X, so that a railed A node still turns the mirror on.
-XM1      G      G      Y      VSS    sg13_hv_nmos w=160u l=1u  ng=8    $ replica of MA1, weak inversion at 15 uA
-XMA1     A      G      XS     VSS    sg13_hv_nmos w=160u l=1u  ng=8    $ common gate sensing X, same as M1
-XMA2     B      A      Y      VSS    sg13_hv_nmos w=160u l=1u  ng=8    $ weak inversion, Vds of MA1 near Vgs of M1
-XMA3     M      B      S3     VDDA   sg13_hv_pmos w=60u  l=0.5u ng=3   $ wide, so B stays above Y at ss_cold and +FS
+XM1      G      G      Y      VSS    sg13_hv_nmos w=160u l=1u  ng=16   $ replica of MA1, weak inversion at 16 uA
+XMA1     A      G      XS     VSS    sg13_hv_nmos w=160u l=1u  ng=16   $ common gate sensing X, same as M1
+XMA2     B      A      Y      VSS    sg13_hv_nmos w=160u l=1u  ng=16   $ weak inversion, Vds of MA1 near Vgs of M1
+XMA3     M      B      S3     VDDA   sg13_hv_pmos w=160u l=0.5u ng=16  $ wide, so B stays above Y at ss_cold and +FS
 
-* RS3 degenerates MA3, so the loop gain no longer follows the mirror's
-* current and the Miller capacitor stays small enough to slew. It also
-* limits the mirror's current. XPLH carries the high range's current.
-XRS3     S3     VDDA   VSS           rppd w=1u l=24u b=3               $ 26 kOhm, flat over temperature, 0.35 V at +FS
-XPLH     S3     VBPH   VDDA   VDDA   sg13_hv_pmos w=120u l=0.5u ng=6   $ triode in the high range, about 3 kOhm
+* RS3 degenerates MA3 and limits the current that it can pour into M.
+XRS3     S3     VDDA   VSS           rppd w=1u l=6u                    $ 1.6 kOhm, leaves B 0.1 V above Y at ss_cold and +FS
 
 * In the high range MA1H adds conductance at X but no gain, so the X pole
-* moves up with the loop gain. It carries M1's current times eight, the
-* high range's class-A current, and MPZH copies that current into Z.
-XMA1H    DH     G      X      VSS    sg13_hv_nmos w=1280u l=1u ng=64   $ eight times M1, about 120 uA
-XMPH     DH     DH     SH     VDDA   sg13_hv_pmos w=460u l=2u  ng=23   $ diode, keeps DH low impedance
-XSWH     SH     RNGB   VDDA   VDDA   sg13_hv_pmos w=80u  l=0.5u ng=4   $ range switch, under 50 mV at 120 uA
-XMPZH    Z      DH     SHZ    VDDA   sg13_hv_pmos w=460u l=2u  ng=23   $ copy of MPH into Z
-XSWHZ    SHZ    RNGB   VDDA   VDDA   sg13_hv_pmos w=80u  l=0.5u ng=4   $ matches XSWH
+* moves up with the loop gain. It carries the high range's class-A current,
+* and MPZH copies that current into Z. Its drain sits about 0.6 V lower than
+* M1's, and in weak inversion the lost DIBL costs a fifth of its current, so
+* it is ten times M1 for about eight times the current.
+XMA1H    DH     G      X      VSS    sg13_hv_nmos w=1600u l=1u ng=160  $ ten times M1, about 115 uA
+XMPH     DH     DH     SH     VDDA   sg13_hv_pmos w=460u l=2u  ng=46   $ diode, keeps DH low impedance
+XSWH     SH     RNGB   VDDA   VDDA   sg13_hv_pmos w=80u  l=0.5u ng=8   $ range switch, under 50 mV at 120 uA
+XMPZH    Z      DH     SHZ    VDDA   sg13_hv_pmos w=460u l=2u  ng=46   $ copy of MPH into Z
+XSWHZ    SHZ    RNGB   VDDA   VDDA   sg13_hv_pmos w=80u  l=0.5u ng=8   $ matches XSWH
 
-XPG      G      VBP    VDDA   VDDA   sg13_hv_pmos w=60u  l=2u  ng=3    $ 15 uA, no cascode for headroom
-XPA      A      VBP    VDDA   VDDA   sg13_hv_pmos w=60u  l=2u  ng=3    $ matches XPG
-XPB      B      VBP    VDDA   VDDA   sg13_hv_pmos w=40u  l=2u  ng=2    $ 10 uA, gm of MA2 sets the second pole
+XPG      G      VBP    VDDA   VDDA   sg13_hv_pmos w=140u l=4u  ng=14   $ 16 uA at tt, no cascode for headroom
+XPA      A      VBP    VDDA   VDDA   sg13_hv_pmos w=140u l=4u  ng=14   $ 560 um2 for matching against XPZ
+XPB      B      VBP    VDDA   VDDA   sg13_hv_pmos w=40u  l=2u  ng=4    $ 10 uA, gm of MA2 sets the second pole
 
 * A collapse of A, when X falls below Y, drags B down through the Miller
 * capacitor and leaves MA3 on while XPB alone recharges it. XBCL returns B
@@ -40,46 +39,63 @@ XPB      B      VBP    VDDA   VDDA   sg13_hv_pmos w=40u  l=2u  ng=2    $ 10 uA, 
 XBCL     B      B      VDDA   VDDA   sg13_hv_pmos w=4u   l=1u          $ a sixtieth of MA3's W/L
 
 * ---------------------------------------------------------------- compensation
-* Miller capacitor across MA2 with a series zero resistor. The high range
-* crosses over higher, because MA1H moves the X pole up, and wants its zero
-* higher too, so XSWZ shorts RZ2 there.
+* Miller capacitor across MA2 with a series zero resistor. The zero near
+* 3.3 MHz serves the 20 pF source, whose X node integrates above 3 MHz.
+* The high range crosses over higher, because MA1H moves the X pole up, and
+* wants its zero higher too, so XSWZ shorts RZ2 there.
 XRZ1     A      AC1    VSS           rppd w=1u l=23u                   $ 6 kOhm for the high range
-XRZ2     AC1    AC     VSS           rppd w=1u l=19u b=3               $ 20 kOhm more, zero near 4 MHz in the low range
+XRZ2     AC1    AC     VSS           rppd w=1u l=11u b=3               $ 11 kOhm more in the low range
 XSWZ     AC     RNGB   AC1    VDDA   sg13_hv_pmos w=10u  l=0.5u        $ about 400 Ohm at the level of A
-XCC      AC     B                    cap_cmim w=34u l=34u              $ 1.7 pF Miller capacitor
+XCC      AC     B                    cap_cmim w=42u l=42u              $ 2.6 pF, sets the loop gain at 100 kHz
 
 * ---------------------------------------------------------------- NMOS cascode mirror X to Z
-XMD      M      M      VSS    VSS    sg13_hv_nmos w=18u  l=2u  ng=2    $ half of MN4, sets the mirror gate
-XMN4     NX     M      VSS    VSS    sg13_hv_nmos w=36u  l=2u  ng=4    $ X side, matched to MN5
-XMN5     NZ     M      VSS    VSS    sg13_hv_nmos w=36u  l=2u  ng=4    $ Z side, matched to MN4
-XMN2     X      VCN    NX     VSS    sg13_hv_nmos w=72u  l=0.5u ng=4   $ X cascode, low Vov
-XMN3     Z      VCN    NZ     VSS    sg13_hv_nmos w=72u  l=0.5u ng=4   $ Z cascode, same as MN2
+* The matched pair runs in strong inversion for the low range's offset, and
+* its gate area would put a slow pole on M if a matched diode set it. MD is
+* therefore a short wide diode that need not match, carrying about five
+* times the mirror's current, so that the loop alone sets the X current.
+XMD      M      M      VSS    VSS    sg13_hv_nmos w=30u  l=2u  ng=3    $ fast diode, 76 uA at tt and zero input
+XMN4     NX     M      VSS    VSS    sg13_hv_nmos w=24u  l=8u  ng=3    $ X side, 192 um2, gm/I near 6 at 16 uA
+XMN5     NZ     M      VSS    VSS    sg13_hv_nmos w=24u  l=8u  ng=3    $ Z side, matched to MN4
+XMN2     X      VCN    NX     VSS    sg13_hv_nmos w=72u  l=0.5u ng=8   $ X cascode, low Vov
+XMN3     Z      VCN    NZ     VSS    sg13_hv_nmos w=72u  l=0.5u ng=8   $ Z cascode, same as MN2
+
+* High-range segments carry eight times the low pair's current. Their gate
+* joins M only in the high range, so the low range's M node does not see it.
+XMN4H    NX     MH     VSS    VSS    sg13_hv_nmos w=48u  l=2u  ng=6    $ X side, high range
+XMN5H    NZ     MH     VSS    VSS    sg13_hv_nmos w=48u  l=2u  ng=6    $ Z side, matched to MN4H
+XTGMN    M      RNG    MH     VSS    sg13_hv_nmos w=4u   l=0.45u       $ gate switch
+XTGMP    M      RNGB   MH     VDDA   sg13_hv_pmos w=8u   l=0.4u        $ gate switch
+XOFFMH   MH     RNGB   VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ holds the segments off in the low range
 
 * ---------------------------------------------------------------- mirror cascode bias
-* The stack copies the mirror and cascode at a third of their width and
-* the same current density, so VCN follows the range with the class-A bias.
-XPS      VCN    VBP    VDDA   VDDA   sg13_hv_pmos w=20u  l=2u          $ 5 uA unit, low range
-XPSH     VCN    VBPH   VDDA   VDDA   sg13_hv_pmos w=160u l=2u  ng=8    $ 40 uA more in the high range
-XMSC     VCN    VCN    SS     VSS    sg13_hv_nmos w=24u  l=0.5u ng=2   $ third of MN2
-XMSM     SS     SS     VSS    VSS    sg13_hv_nmos w=12u  l=2u          $ third of MN4
+* VCN sits one wide-device Vgs above a cascode copy, so NX and NZ rest near
+* the threshold voltage. That keeps the long mirror saturated and leaves Z
+* its 0.92 V floor at ss_cold.
+XPS      VCN    VBP    VDDA   VDDA   sg13_hv_pmos w=20u  l=2u  ng=2    $ 5 uA unit, low range
+XPSH     VCN    VBPH   VDDA   VDDA   sg13_hv_pmos w=160u l=2u  ng=16   $ 40 uA more in the high range
+XMSC     VCN    VCN    SS     VSS    sg13_hv_nmos w=24u  l=0.5u ng=3   $ third of MN2
+XMSM     SS     SS     VSS    VSS    sg13_hv_nmos w=40u  l=1u  ng=4    $ wide, Vgs near threshold
 
 * ---------------------------------------------------------------- Z source
 * Every DC current into X returns through Z, so the Z source equals MA1's
 * current. MPZH adds MA1H's current in the high range.
-XPZ      PZ     VBP    VDDA   VDDA   sg13_hv_pmos w=60u  l=2u  ng=3    $ 15 uA, matches XPA
-XPZC     Z      VBPC   PZ     VDDA   sg13_hv_pmos w=60u  l=1u  ng=3    $ cascode
+XPZ      PZ     VBP    VDDA   VDDA   sg13_hv_pmos w=140u l=4u  ng=14   $ matches XPA
+XPZC     Z      VBPC   PZ     VDDA   sg13_hv_pmos w=60u  l=1u  ng=6    $ cascode
 
 * ---------------------------------------------------------------- power-down
 * X is clamped to Y, so the photodiode current flows into VMID and its
-* capacitance stays charged. G, A and M are pulled low and B high, so that
-* no branch between X and a rail can conduct.
+* capacitance stays charged. G and A rest at Y rather than at VSS, where
+* every device on them is still off, so that at enable they climb one Vgs
+* instead of the whole way and the loop closes before Z can run away.
+* M is pulled low and B and DH high, so no branch to a rail conducts.
 XCLN     X      ENB    Y      VSS    sg13_hv_nmos w=4u   l=0.5u        $ clamp, under 100 Ohm with the PMOS
 XCLP     X      EN     Y      VDDA   sg13_hv_pmos w=8u   l=0.5u        $ clamp
-XOFFG    G      ENB    VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ long L for leakage
-XOFFA    A      ENB    VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ long L for leakage
+XOFFG    G      ENB    Y      VSS    sg13_hv_nmos w=1u   l=1u          $ long L for leakage
+XOFFA    A      ENB    Y      VSS    sg13_hv_nmos w=1u   l=1u          $ long L for leakage
 XOFFB    B      EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=1u          $ long L for leakage
 XOFFM    M      ENB    VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ long L for leakage
 XOFFC    VCN    ENB    VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ long L for leakage
+XOFFD    DH     EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=1u          $ gate of MPH and MPZH
 
 * ---------------------------------------------------------------- wire estimates
 * Estimated wire loads, removed once the cell is drawn
@@ -91,6 +107,7 @@ XCwG     G      VSS    cparasitic c=15f
 XCwA     A      VSS    cparasitic c=15f
 XCwB     B      VSS    cparasitic c=20f
 XCwM     M      VSS    cparasitic c=40f
+XCwMH    MH     VSS    cparasitic c=20f
 XCwVCN   VCN    VSS    cparasitic c=30f
 XCwS3    S3     VSS    cparasitic c=15f
 XCwDH    DH     VSS    cparasitic c=40f
