@@ -4,14 +4,9 @@
 .csparam ifs={ifs}
 
 * ---------------------------------------------------------------- circuit
-* The top cell joins X and XS at IIN, so the blocks are placed here with the
-* probe between them. Every other connection is the top cell's.
-XLSEN    EN     VDDD   VDDA   0      en_hv  enb_hv                                    rastia_ls
-XLSRNG   RANGE  VDDD   VDDA   0      rng_hv rngb_hv                                   rastia_ls
-XBIAS    VDDA   0      IBIAS  en_hv  enb_hv rng_hv rngb_hv vbp vbph vbpc vbn vbnc     rastia_bias
-XCCII    VDDA   0      VMID   IIN    xs     z      en_hv   enb_hv rng_hv rngb_hv vbp vbph vbpc rastia_ccii
-XRANGE   VDDA   0      VMID   z      sense  rng_hv rngb_hv                            rastia_range
-XBUF     VDDA   0      sense  VOUT   VOUT   en_hv  enb_hv  vbp vbpc vbn vbnc          rastia_buf
+* The connected blocks of the top cell, with the probe between X and XS.
+.include $ROOT/circuits/rastia.spice
+XDUT     VDDA   VDDD   0      IIN    xs     VMID   IBIAS  EN     RANGE  VOUT   VOUT   rastia_core
 
 VPROBE   xs     IIN    dc 0 ac 0
 IPROBE   0      xs     dc 0 ac 0
