@@ -1,12 +1,19 @@
 # ==============================================================================
-# Makefile  Simulation, tests and sign-off of the RASTIA front end
+# Makefile  Simulation, layout, tests and sign-off of the RASTIA front end
 # ==============================================================================
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIG  := signoff/rastia.toml
-BENCHES := dc ac zin loop bufloop wake startup idd pd offset noise
-PYTHON  ?= python3
+CONFIGS   := $(wildcard signoff/*.toml)
+CONFIG    := signoff/rastia.toml
+BENCHES   := dc ac zin loop bufloop wake startup idd pd offset noise
+PYTHON    ?= python3
+PDK_ROOT  ?= /opt/pdk
+KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+GDS       := build/gds/rastia_ccii.gds
 
-.PHONY: all sim test unit signoff pending clean
+CROSSINGS := crossings/rastia_crossings.toml
+CROSS_AT  := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
+LOCKED_AT := tt,ss_cold,ff_hot
+
+.PHONY: all sim test unit layout plot rules signoff pending crossings clean
 
 all: test
 
@@ -20,16 +27,29 @@ sim:
 	done; \
 	exit $$status
 
+# ---------------------------------------------------------------- layout
+$(GDS): layout/rastia_ccii.py
+	$(KLAYOUT) layout/rastia_ccii.py
+
+layout:
+	$(KLAYOUT) layout/rastia_ccii.py
+
+plot: layout
+	$(KLAYOUT) layout/plot.py
+
+rules: $(GDS)
+	$(PYTHON) -m rastia.rules $(GDS) --top rastia_ccii
+
 # ---------------------------------------------------------------- tests
 # The pending list is printed whatever the verdict, then the verdict stands.
 test: unit
-	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	@status=0; $(MAKE) --no-print-directory layout rules signoff || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(GDS)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
@@ -40,6 +60,20 @@ signoff:
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# ---------------------------------------------------------------- crossings
+# Outside sign-off: the benches at the crossed corners, and the limit cases
+# at the locked ones. Every run is printed, misses too, into build/crossings.
+crossings: $(GDS)
+	@mkdir -p build/crossings; status=0; \
+	signoff sim $(CROSSINGS) dc ac zin loop bufloop wake startup idd pd noise \
+	    --corner $(CROSS_AT) --samples 0 --out build/crossings/benches \
+	    > build/crossings/benches.log 2>&1 || status=1; \
+	signoff sim $(CROSSINGS) overload --corner $(LOCKED_AT),$(CROSS_AT) --at rng=0,1 \
+	    --out build/crossings/overload > build/crossings/overload.log 2>&1 || status=1; \
+	signoff sim $(CROSSINGS) range_change --corner $(LOCKED_AT),$(CROSS_AT) \
+	    --out build/crossings/range_change > build/crossings/range_change.log 2>&1 || status=1; \
+	cat build/crossings/*.log; exit $$status
 
 clean:
 	rm -rf build .pytest_cache rastia/__pycache__ tests/__pycache__

@@ -8,6 +8,10 @@
 .include $ROOT/circuits/rastia.spice
 XDUT     VDDA   VDDD   0      IIN    xs     VMID   IBIAS  EN     RANGE  VOUT   VOUT   rastia_core
 
+* Both sides of the probe start at the mid-rail, since with the loop's
+* operating point left to gmin and source stepping ss_cold at 3.6 V fails.
+.nodeset v(IIN)={vmid} v(xs)={vmid}
+
 VPROBE   xs     IIN    dc 0 ac 0
 IPROBE   0      xs     dc 0 ac 0
 

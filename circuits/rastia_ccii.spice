@@ -97,26 +97,4 @@ XOFFM    M      ENB    VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ long L 
 XOFFC    VCN    ENB    VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ long L for leakage
 XOFFD    DH     EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=1u          $ gate of MPH and MPZH
 
-* ---------------------------------------------------------------- wire estimates
-* Estimated wire loads, removed once the cell is drawn
-XCwX     X      VSS    cparasitic c=60f
-XCwXS    XS     VSS    cparasitic c=20f
-XCwY     Y      VSS    cparasitic c=40f
-XCwZ     Z      VSS    cparasitic c=60f
-XCwG     G      VSS    cparasitic c=15f
-XCwA     A      VSS    cparasitic c=15f
-XCwB     B      VSS    cparasitic c=20f
-XCwM     M      VSS    cparasitic c=40f
-XCwMH    MH     VSS    cparasitic c=20f
-XCwVCN   VCN    VSS    cparasitic c=30f
-XCwS3    S3     VSS    cparasitic c=15f
-XCwDH    DH     VSS    cparasitic c=40f
-XCwSH    SH     VSS    cparasitic c=10f
-XCwSHZ   SHZ    VSS    cparasitic c=10f
-XCwAC    AC     VSS    cparasitic c=10f
-XCwAC1   AC1    VSS    cparasitic c=10f
-XCwNX    NX     VSS    cparasitic c=15f
-XCwNZ    NZ     VSS    cparasitic c=15f
-XCwPZ    PZ     VSS    cparasitic c=10f
-XCwSS    SS     VSS    cparasitic c=10f
 .ends rastia_ccii

@@ -65,16 +65,83 @@ X impedance. The failures below were met on the way.
   M1, MA1 and MA2 therefore keep the bulk at VSS and run in weak inversion. At ss_cold
   the sources above G and A keep 0.28 V and 0.27 V.
 
-1.9 Offset (open)
-  The mirror devices are 72 um2, because the mirror diode's pole must stay above the
-  loop's crossover, and the offset sigma is 16.98 mV at ss_cold against 10 mV. This is
-  the first of the recorded attempts. Larger matched devices need range-switched mirror
-  segments or degeneration that keeps the mirror pole high.
+1.9 Offset
+  The output offset is set by the mismatch of the currents that enter X against the Z
+  source, and of the X-to-Z mirror. Scratch runs at ss_cold with the kit's mismatch left on
+  only in one group of devices (20 seeds each) gave 16.2 mV sigma from the mirror
+  (MN4, MN5), 8.6 mV from the PMOS sources XPA and XPZ, 1.5 mV from the buffer and
+  0.08 mV from the replica and loop devices (M1, MA1, MA2, MA3, XPG, XPB).
+
+  Attempt 1, the first cut: 72 um2 mirror devices in moderate inversion (gm/I near 12.6 at
+  15 uA) and 120 um2 sources. 16.98 mV at ss_cold and 10.59 mV at tt (run S1).
+
+  Attempt 2: the mirror pair became 24u/8u in strong inversion (gm/I near 6.4 at ss_cold),
+  the high range's current moved to switched segments MN4H and MN5H, the sources became
+  120u/4u, and the mirror diode MD became a short wide device that need not match, so that
+  the large gate area does not put a slow pole on M. 6.92 mV at ss_cold (schematic,
+  ``signoff sim signoff/rastia.toml offset --corner ss_cold``, 30 samples). The later
+  loop changes (1.13) raised the class-A current to 16 uA at tt with 140u/4u sources and
+  gave 6.78 mV on the schematic. The figures on the extracted conveyor are in the README.
 
 1.10 Junction areas
   Every MOS device leaves as, ad, ps and pd at 0, so the kit's device subcircuits
-  compute the junction areas and perimeters from w and ng. Each cell adds estimated
-  wire loads on its nets as the kit's cparasitic element, to be removed once it is drawn.
+  compute the junction areas and perimeters from w and ng. The drawn conveyor is
+  simulated from its extracted layout, and the other cells carry estimated wire loads
+  as the kit's cparasitic element.
+
+1.11 Fingers outside the model's range
+  Many devices used 20 um fingers, and the sg13_hv models are valid from 0.30 to 10 um a
+  finger. Every device now keeps w/ng within that range at the same total width, and the
+  drawn conveyor uses the same fingers.
+
+1.12 Loop gain collapse at -FS in the high range
+  With MA1H at eight times M1, the high range's class-A current was 90 uA at ss_cold
+  instead of about 120 uA, because MA1H's drain sits about 0.6 V lower than M1's and in
+  weak inversion the lost DIBL costs a fifth of the current. At -FS the mirror was left
+  with 3.8 uA, MA3 nearly turned off and the loop gain at 100 kHz fell to 21 dB against
+  46 dB at +FS, with 30.6 degrees at 20 pF. MA1H is now ten times M1, and the triode
+  device that shunted RS3 in the high range was removed, since the larger mirror already
+  raises the high range's gain.
+
+1.13 B at Y with the fast mirror diode
+  A larger MD raised the mirror pole and the margin at ff_hot, but MA3 then carried up to
+  125 uA at +FS, and at ss_cold B fell to 1.658 V, on Y, which put MA2 in triode and
+  opened the loop. RS3 was cut to 1.6 kOhm and MA3 widened to 160u.
+
+1.14 Compensation between 1 pF and 20 pF
+  With 20 pF the X node integrates above about 3 MHz, so the Miller zero must sit near
+  3.5 MHz. With 1 pF the same zero leaves the loop gain flat near unity above it, and the
+  crossover moved to 12 to 14 MHz with 45 to 47 degrees. Moving the zero up to 7 MHz gave
+  70 degrees at 1 pF but 33 degrees at ff_hot with 20 pF. Because the loop is a pure
+  integrator from 1 kHz, the X impedance at 100 kHz and the 20 pF crossover are tied by
+  the Miller capacitor. The way out was more MA1 current, which raises both the loop
+  transconductance and the open-loop conductance at X: the class-A current went from
+  15 uA to 16 uA at tt (17.5 uA nominal), the Miller capacitor to 2.6 pF with the zero near
+  3.3 MHz. The 55 degree design target is met at tt and ss_cold but not at ff_hot with
+  20 pF (50.1 degrees extracted).
+
+1.15 Rail excursion at wake-up
+  In power-down G and A were pulled to VSS and B to VDDA. At enable VBP arrived within
+  50 ns, so XPZ drove Z to 2.9 V while the mirror was still off, and A had to climb 2.7 V.
+  It stalled at X while MA1 was in triode, and the loop closed only after about 2 us, so
+  VOUT stayed near the rail and settled at 3.1 us at ss_cold. G and A now rest at Y in
+  power-down, where every device on them is still off, so they climb one Vgs at enable.
+  The loop closes within about 0.3 us and the wake-up time at ss_cold fell to 1.36 us.
+  Z still reaches about 2.87 V for about 0.2 us, because XPZ conducts before the Miller
+  loop has slewed.
+
+1.16 Power-down levels
+  The wake bench used a 1 TOhm shunt on every node to reach a power-down operating point.
+  DH, the gate of MPH and MPZH, floated and is now pulled to VDDA. The buffer's fold,
+  tail and mirror nodes and its mirror gate are held at a rail (section 4.7). The shunt
+  was removed, and the remaining stack nodes (NX, NZ, PZ, SS, SH, SHZ) lie between two
+  off devices and do not set what the wake-up starts from.
+
+1.17 Recovery from overload
+  Beyond full scale a class-A conveyor runs out of current: at -2 FS in the 50 kOhm
+  range the mirror turns off, X droops and A collapses to X. From -2 FS to +FS VOUT
+  stays at the rail for about 2.5 us and settles at 3.35 us at ss_cold (doc/crossings.rst).
+  It is recorded and not changed.
 
 2 Bias cell and level shifter
 =============================
@@ -145,6 +212,13 @@ X impedance. The failures below were met on the way.
   dropped the slew to 8.1 to 9.6 V/us, because 15 uA slews it, so it stays at 1.18 pF
   and the output device was enlarged instead.
 
+4.7 Power-down levels
+  With the bias lines at the rails, the fold, tail and mirror nodes and the mirror gate
+  had no driven path, and their levels moved by up to 2.4 V between corners. The fold
+  nodes are now pulled to VSS, the mirror drains and the output drain to VDDA, and the
+  tails follow through the input devices on Y. The power-down current at ff_hot rose by
+  about 2 nA.
+
 5 Testbenches
 =============
 
@@ -153,9 +227,35 @@ X impedance. The failures below were met on the way.
   EN, and VOUT sat at 0 V. The VDDA-level copies now carry the suffix _hv.
 
 5.2 Operating point in power-down
-  Power-down leaves floating nodes, and the wake bench's operating point at ss_cold
-  failed. The wake bench puts a 1 TOhm shunt on every node.
+  Power-down left floating nodes, and the wake bench's operating point at ss_cold failed
+  without a 1 TOhm shunt on every node. Every gate node now has a defined level in the
+  circuit (1.16, 4.7) and the shunt is gone.
 
 5.3 Idle currents
   A failed operating point silently becomes a transient one, so the idd, pd and offset
   benches average over the end of a transient.
+
+5.4 Loop bench wiring
+  The loop bench rebuilt the top cell's connections by hand to break X from XS. The top
+  cell and the loop bench now both instantiate rastia_core, whose XS and XF are ports.
+
+5.5 Loop operating point at ss_cold and 3.6 V
+  At the crossing of ss_cold with 3.6 V the loop bench's operating point failed in gmin
+  and source stepping. A nodeset of IIN and XS at VMID lets it converge.
+
+6 Layout of the conveyor
+========================
+
+6.1 Odd finger counts in common centroid
+  MN4 and MN5 have three fingers each, which one row can not hold in common centroid.
+  They are cross-coupled over two rows with dummies at the ends, and XPA against XPZ
+  likewise over two rows of seven-finger units.
+
+6.2 Unused port
+  RNG is a port of the conveyor that no device uses, and LVS stopped because the port had
+  no label on a drawn shape. It is now a labelled Metal5 stub.
+
+6.3 Layout fault
+  Exchanging the drains of MN4 and MN5 can not be caught, since the two devices are
+  identical and LVS sees the same circuit. The planted fault exchanges the drains of MD
+  and MN4 instead, which LVS reports as a size mismatch.

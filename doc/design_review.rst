@@ -83,14 +83,76 @@ The faults, their fixes and what covers them are listed in the following table.
      - Budget set at ss_cold with 300 um2 mirror devices and 150 um2 PMOS sources
      - offset bench, 30 samples a corner: 16.98 mV at ss_cold and 10.59 mV at tt,
        missed. The first cut's mirror is 72 um2 a device, because the loop's
-       crossover needs the mirror pole above about 30 MHz. Listed in signoff/pending
+       crossover needs the mirror pole above about 30 MHz. Met since by the rework of F1
+       (section 3)
 
-3 Smaller findings
+3 Review of the first landing
+=============================
+
+The whole circuit at typical was reviewed after its first landing. The faults found,
+their fixes and what covers them are listed in the following table. Run S2 is the
+sign-off of the whole circuit with the extracted conveyor, run X1 the crossings
+(doc/crossings.rst), both named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and result
+   * - F1
+     - offset_sigma at ss_cold: 16.98 mV against 10 mV, dominated by the X-to-Z mirror in
+       moderate inversion
+     - high
+     - Strong-inversion 24u/8u mirror pair with switched high-range segments, a fast
+       diode that need not match, 140u/4u matched sources (design notes 1.9)
+     - offset bench, 30 samples a corner, extracted conveyor: see the README (run S2);
+       row offset_sigma met
+   * - F2
+     - Fingers wider than the 10 um a finger for which the sg13_hv models are valid
+     - high
+     - Every device keeps w/ng within 0.30 to 10 um at the same total width, and the
+       drawn conveyor uses the same fingers
+     - The drawn conveyor's LVS compares the sizes (run S2, rastia_ccii: lvs passed)
+   * - F3
+     - wake at ss_cold, I_IN = -10 uA: VOUT near the rail for about 2 us, 2.81 us to settle
+     - medium
+     - G and A rest at Y in power-down, so the loop closes about 0.3 us after enable
+       (design notes 1.15)
+     - wake bench, run S2: row wakeup met within the 2.4 us budget at every corner. Z
+       still reaches about 2.87 V for about 0.2 us at ss_cold, because the Z source
+       conducts before the loop has slewed; not fixed
+   * - F4
+     - pm_conveyor 47.3 deg at ff_hot, 20 pF, against a 55 deg design target
+     - medium
+     - Compensation reworked with the mirror (design notes 1.12 to 1.14)
+     - loop bench, run S2: the 55 deg target is met at tt and ss_cold and missed at
+       ff_hot with 20 pF (see the README); row pm_conveyor met
+   * - F5
+     - The wake bench's 1 TOhm shunt set the power-down state of every floating node
+     - medium
+     - Defined power-down levels for the conveyor's G, A and DH and the buffer's inner
+       nodes; the shunt was removed (design notes 1.16, 4.7)
+     - wake bench without the shunt, run S2 and run X1
+   * - F6
+     - The loop bench rebuilt the top cell's connections by hand
+     - low
+     - rastia_core holds the connected blocks with XS and XF as ports, and both the top
+       cell and the loop bench instantiate it
+     - loop bench, run S2
+
+4 Smaller findings
 ==================
 
-The wake-up items were budgeted at 2.4 us. The wake bench measured 2.81 us at ss_cold
-with light at full scale, which is inside the 3 us limit with less margin than
-budgeted, because the conveyor's Miller capacitor slews from its power-down state.
+The wake-up items were budgeted at 2.4 us. The first landing measured 2.81 us at ss_cold
+with light at full scale, because the conveyor's Miller capacitor slewed from its
+power-down state. Run S2 is inside the budget (F3).
 
 The sign-off run was estimated at 15 to 35 CPU minutes. Run S1 took about 6 CPU minutes
-and 1 minute of wall time on 8 cores, without the model and the controller's flow.
+and 1 minute of wall time on 8 cores, without the model and the controller's flow. With
+the drawn conveyor, its extraction and the planted faults, the sign-off takes about 17
+minutes of wall time on 8 cores, most of it the planted circuit fault, which reruns its
+row on a copy of the project.

@@ -263,6 +263,14 @@ def bench_startup(folder):
     return _settling_bench(folder, "startup", "t_start_us")
 
 
+def bench_overload(folder):
+    return _settling_bench(folder, "overload", "t_recover_us")
+
+
+def bench_range_change(folder):
+    return _settling_bench(folder, "range", "t_settle_us")
+
+
 BENCHES = {
     "dc": bench_dc,
     "ac": bench_ac,
@@ -271,6 +279,8 @@ BENCHES = {
     "bufloop": bench_bufloop,
     "wake": bench_wake,
     "startup": bench_startup,
+    "overload": bench_overload,
+    "range_change": bench_range_change,
 }
 
 

@@ -245,3 +245,26 @@ def test_main_reports_failure(tmp_path, monkeypatch, capsys):
     assert measure.main(["measure", "zin"]) == 1
     assert "no zin_" in capsys.readouterr().err
     assert measure.main(["measure", "nobench"]) == 2
+
+
+@pytest.mark.parametrize("bench, stem, figure", [
+    (measure.bench_overload, "overload", "t_recover_us"),
+    (measure.bench_range_change, "range", "t_settle_us"),
+])
+@pytest.mark.parametrize("constants", [(0.1e-6, 0.3e-6), (0.3e-6, 0.1e-6)])
+def test_limit_cases_take_the_slowest(tmp_path, bench, stem, figure, constants):
+    for index, tau in enumerate(constants, start=1):
+        write_table(tmp_path / f"{stem}_run{index}.txt", ["time", "v(vout)", "v(vmid)"],
+                    [TIME, exponential(2e-6, tau), np.full_like(TIME, 1.65)])
+        (tmp_path / f"{stem}_run{index}_meta.txt").write_text("start 2e-06")
+    expected = 0.3e-6 * math.log(100) * 1e6
+    assert bench(str(tmp_path))[figure] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("bench", [measure.bench_overload, measure.bench_range_change])
+def test_limit_case_without_meta_fails(tmp_path, bench):
+    stem = "overload" if bench is measure.bench_overload else "range"
+    write_table(tmp_path / f"{stem}_run1.txt", ["time", "v(vout)", "v(vmid)"],
+                [TIME, exponential(2e-6, 0.1e-6), np.full_like(TIME, 1.65)])
+    with pytest.raises(measure.MeasureError, match="missing"):
+        bench(str(tmp_path))

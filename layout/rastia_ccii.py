@@ -1,0 +1,472 @@
+# ==============================================================================
+# rastia_ccii.py  Layout of the RASTIA input conveyor
+# ==============================================================================
+# Run from the project's root:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/rastia_ccii.py
+import os
+
+import klayout.db as db
+
+# ---------------------------------------------------------------- devices
+# Sizes and nets as in circuits/rastia_ccii.spice. A resize is an edit here,
+# and the groups below check that every finger is placed.
+DEVICES_TABLE = """
+name    kind     w      l     ng   drain  gate   source
+XM1     nmosHV   160    1     16   G      G      Y
+XMA1    nmosHV   160    1     16   A      G      XS
+XMA2    nmosHV   160    1     16   B      A      Y
+XMA3    pmosHV   160    0.5   16   M      B      S3
+XMA1H   nmosHV   1600   1     160  DH     G      X
+XMPH    pmosHV   460    2     46   DH     DH     SH
+XSWH    pmosHV   80     0.5   8    SH     RNGB   VDDA
+XMPZH   pmosHV   460    2     46   Z      DH     SHZ
+XSWHZ   pmosHV   80     0.5   8    SHZ    RNGB   VDDA
+XPG     pmosHV   140    4     14   G      VBP    VDDA
+XPA     pmosHV   140    4     14   A      VBP    VDDA
+XPB     pmosHV   40     2     4    B      VBP    VDDA
+XBCL    pmosHV   4      1     1    B      B      VDDA
+XSWZ    pmosHV   10     0.5   1    AC     RNGB   AC1
+XMD     nmosHV   30     2     3    M      M      VSS
+XMN4    nmosHV   24     8     3    NX     M      VSS
+XMN5    nmosHV   24     8     3    NZ     M      VSS
+XMN2    nmosHV   72     0.5   8    X      VCN    NX
+XMN3    nmosHV   72     0.5   8    Z      VCN    NZ
+XMN4H   nmosHV   48     2     6    NX     MH     VSS
+XMN5H   nmosHV   48     2     6    NZ     MH     VSS
+XTGMN   nmosHV   4      0.45  1    M      RNG    MH
+XTGMP   pmosHV   8      0.4   1    M      RNGB   MH
+XOFFMH  nmosHV   1      1     1    MH     RNGB   VSS
+XPS     pmosHV   20     2     2    VCN    VBP    VDDA
+XPSH    pmosHV   160    2     16   VCN    VBPH   VDDA
+XMSC    nmosHV   24     0.5   3    VCN    VCN    SS
+XMSM    nmosHV   40     1     4    SS     SS     VSS
+XPZ     pmosHV   140    4     14   PZ     VBP    VDDA
+XPZC    pmosHV   60     1     6    Z      VBPC   PZ
+XCLN    nmosHV   4      0.5   1    X      ENB    Y
+XCLP    pmosHV   8      0.5   1    X      EN     Y
+XOFFG   nmosHV   1      1     1    G      ENB    Y
+XOFFA   nmosHV   1      1     1    A      ENB    Y
+XOFFB   pmosHV   1      1     1    B      EN     VDDA
+XOFFM   nmosHV   1      1     1    M      ENB    VSS
+XOFFC   nmosHV   1      1     1    VCN    ENB    VSS
+XOFFD   pmosHV   1      1     1    DH     EN     VDDA
+"""
+
+# name, kind, w, l, b, plus, minus
+PASSIVES_TABLE = """
+name    kind     w      l     b    plus   minus
+XRS3    rppd     1      6     0    S3     VDDA
+XRZ1    rppd     1      23    0    A      AC1
+XRZ2    rppd     1      11    3    AC1    AC
+XCC     cmim     42     42    0    AC     B
+"""
+
+PORTS = "VDDA VSS Y X XS Z EN ENB RNG RNGB VBP VBPH VBPC".split()
+SUPPLY = {"nmosHV": "VSS", "pmosHV": "VDDA"}
+OUTPUT = "build/gds/rastia_ccii.gds"
+
+
+def read_table(text):
+    lines = [line.split() for line in text.strip().splitlines()]
+    return {words[0]: dict(zip(lines[0], words)) for words in lines[1:]}
+
+
+DEVICES = read_table(DEVICES_TABLE)
+PASSIVES = read_table(PASSIVES_TABLE)
+
+# ---------------------------------------------------------------- drawing rules
+GAP = 1.0            # between footprints in a band
+SLOT = 0.8           # pitch of the vertical Metal3 drops
+TRACK_GAP = 0.42     # between Metal4 tracks
+SPINE_PITCH = 2.4    # pitch of the Metal5 spines
+WIDE = {"VSS": 1.0, "VDDA": 1.0}
+SPINE_WIDE = {"VSS": 1.6, "VDDA": 1.6}
+
+# ---------------------------------------------------------------- layout
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("rastia_ccii")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal5.text": (67, 25),
+}
+LAYER = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+METAL = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+CUT = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.shapes(LAYER[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def cut(lower, x, y):
+    """One 0.19 um via from metal `lower` to the next metal up."""
+    rect(CUT[lower], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def stack(x, y, lower, upper, pad=0.4):
+    """Vias from `lower` to `upper` at one point, with pads on the metals between."""
+    first, last = METAL.index(lower), METAL.index(upper)
+    for index in range(first, last):
+        cut(METAL[index], x, y)
+        if index > first:
+            rect(METAL[index], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+
+
+def place(cell_name, params, x, y):
+    """Place one PCell variant at (x, y) and return its cell."""
+    cell = layout.create_cell(cell_name, "SG13_dev", {key: str(value) for key, value in params.items()})
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    return cell
+
+
+def boxes(cell, layer):
+    index = layout.find_layer(*LAYERS[layer])
+    return [shape.dbox for shape in cell.shapes(index).each() if shape.is_box()]
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+# ---------------------------------------------------------------- units
+class Unit:
+    """One PCell instance of a device, or a dummy, with the nets of its terminals."""
+
+    def __init__(self, device, fingers, dummy=False):
+        spec = DEVICES[device]
+        self.device = device
+        self.kind = spec["kind"]
+        self.fingers = fingers
+        self.finger_w = float(spec["w"]) / int(spec["ng"])
+        self.length = float(spec["l"])
+        self.dummy = dummy
+        if dummy:
+            supply = SUPPLY[self.kind]
+            self.drain = self.gate = self.source = supply
+        else:
+            self.drain, self.gate, self.source = spec["drain"], spec["gate"], spec["source"]
+        self.width = fingers * (self.length + 0.38) + 0.3
+        self.nets = sorted({self.drain, self.gate, self.source})
+        self.footprint = max(self.width, len(self.nets) * SLOT + 0.2)
+        self.height = self.finger_w
+
+
+class Passive:
+    """A resistor or the Miller capacitor."""
+
+    def __init__(self, name):
+        spec = PASSIVES[name]
+        self.device = name
+        self.kind = spec["kind"]
+        self.w, self.l, self.b = float(spec["w"]), float(spec["l"]), int(spec["b"])
+        self.nets = [spec["plus"], spec["minus"]]
+        self.dummy = False
+        if self.kind == "cmim":
+            self.footprint, self.height = self.w + 1.2, self.l + 1.2
+        elif self.b % 2:
+            self.footprint, self.height = (self.b + 1) * (self.w + 0.2) + 1.0, self.l + 2.0
+        else:
+            self.footprint, self.height = self.w + 2.2, self.l + 1.0
+
+
+def pattern(names, fingers):
+    return [Unit(name, fingers) for name in names.split()]
+
+
+def dummy(device, fingers):
+    return Unit(device, fingers, dummy=True)
+
+
+BAND_KIND = {
+    "high_nmos_1": "nmosHV", "high_nmos_2": "nmosHV", "replica": "nmosHV",
+    "mirror_1": "nmosHV", "mirror_2": "nmosHV", "cascode": "nmosHV",
+    "sources_1": "pmosHV", "sources_2": "pmosHV", "switches": "pmosHV",
+    "high_pmos_1": "pmosHV", "high_pmos_2": "pmosHV", "passives": None,
+}
+BANDS = {name: [] for name in BAND_KIND}
+
+
+# ---------------------------------------------------------------- groups
+def replica_pair():
+    BANDS["replica"] += ([dummy("XM1", 2)]
+                         + pattern("XM1 XMA1 XMA1 XM1 XM1 XMA1 XMA1 XM1", 4)
+                         + [dummy("XM1", 2)]
+                         + pattern("XMA2 XMA2 XMA2 XMA2", 4))
+    BANDS["switches"] += pattern("XMA3", 16)
+    BANDS["passives"].append(Passive("XRS3"))
+
+
+def mirror():
+    # the long pair is cross-coupled over two bands, its high-range segments
+    # sit in one band beside it
+    BANDS["mirror_1"] += ([dummy("XMN4", 1)] + pattern("XMN4 XMN5 XMN4", 1) + [dummy("XMN4", 1)]
+                          + [dummy("XMN4H", 1)] + pattern("XMN4H XMN5H XMN5H XMN4H", 3)
+                          + [dummy("XMN4H", 1)])
+    BANDS["mirror_2"] += ([dummy("XMN4", 1)] + pattern("XMN5 XMN4 XMN5", 1) + [dummy("XMN4", 1)]
+                          + pattern("XMD", 3) + pattern("XMSM", 4) + pattern("XTGMN XOFFMH", 1))
+    BANDS["cascode"] += ([dummy("XMN2", 2)]
+                         + pattern("XMN2 XMN3 XMN3 XMN2", 4)
+                         + [dummy("XMN2", 2)]
+                         + pattern("XMSC", 3))
+    BANDS["sources_2"] += pattern("XPS", 2)
+    BANDS["switches"] += pattern("XPSH", 16) + pattern("XTGMP", 1)
+
+
+def pmos_sources():
+    # XPA against XPZ is cross-coupled over two bands, XPG beside them
+    BANDS["sources_1"] += ([dummy("XPA", 1)] + pattern("XPA XPZ", 7) + [dummy("XPA", 1)]
+                           + pattern("XPG", 7) + pattern("XPB", 4) + pattern("XBCL", 1))
+    BANDS["sources_2"] += ([dummy("XPA", 1)] + pattern("XPZ XPA", 7) + [dummy("XPA", 1)]
+                           + pattern("XPG", 7) + pattern("XPZC", 6))
+
+
+def high_range():
+    BANDS["high_nmos_1"] += pattern("XMA1H " * 5, 16)
+    BANDS["high_nmos_2"] += pattern("XMA1H " * 5, 16)
+    BANDS["high_pmos_1"] += pattern("XMPH XMPZH", 23)
+    BANDS["high_pmos_2"] += pattern("XMPZH XMPH", 23)
+    BANDS["switches"] += pattern("XSWH", 8) + pattern("XSWHZ", 8)
+
+
+def compensation():
+    BANDS["switches"] += pattern("XSWZ", 1)
+    BANDS["passives"] += [Passive("XRZ1"), Passive("XRZ2"), Passive("XCC")]
+
+
+def power_down():
+    BANDS["cascode"] += pattern("XCLN XOFFG XOFFA XOFFM XOFFC", 1)
+    BANDS["switches"] += pattern("XCLP XOFFB XOFFD", 1)
+
+
+def check_fingers():
+    placed = {}
+    for units in BANDS.values():
+        for unit in units:
+            if not unit.dummy and isinstance(unit, Unit):
+                placed[unit.device] = placed.get(unit.device, 0) + unit.fingers
+    for name, spec in DEVICES.items():
+        if placed.get(name, 0) != int(spec["ng"]):
+            raise SystemExit(f"{name}: {placed.get(name, 0)} fingers placed, {spec['ng']} in the table")
+
+
+# ---------------------------------------------------------------- drawing a device
+def draw_mos(unit, x, y):
+    """Place a MOS unit with its active's lower left at (x, y); return its strips by net."""
+    cell = place(unit.kind, {"w": um(unit.finger_w * unit.fingers), "l": um(unit.length),
+                             "ng": unit.fingers}, x, y)
+    columns = sorted(box.center().x for box in boxes(cell, "Metal1") if box.height() > unit.finger_w - 0.01)
+    gates = sorted((box for box in boxes(cell, "GatPoly")), key=lambda box: box.left)
+    left, right = x, x + unit.footprint
+    height = unit.finger_w
+    strip = min(1.0, (height - 0.4) / 2)
+    strips = {}
+
+    # source and drain strips over the active
+    low = (y + 0.05, y + 0.05 + strip)
+    high = (y + height - 0.05 - strip, y + height - 0.05)
+    for index, column in enumerate(columns):
+        span = high if index % 2 == 0 else low
+        rect("Metal1", x + column - 0.13, y, x + column + 0.13, y + height)
+        cut("Metal1", x + column, (span[0] + span[1]) / 2)
+    for net, span in ((unit.drain, low), (unit.source, high)):
+        rect("Metal2", left, span[0], right, span[1])
+        strips.setdefault(net, []).append(span)
+
+    # gate contacts below the active
+    gate_left, gate_right = x + gates[0].left, x + gates[-1].right
+    rect("GatPoly", gate_left, y - 0.60, gate_right, y - 0.18)
+    rect("Metal1", gate_left, y - 0.52, gate_right, y - 0.26)
+    for gate in gates:
+        center = x + gate.center().x
+        rect("Cont", center - 0.08, y - 0.47, center + 0.08, y - 0.31)
+        cut("Metal1", center, y - 0.39)
+    span = (y - 0.54, y - 0.24)
+    rect("Metal2", left, span[0], right, span[1])
+    strips.setdefault(unit.gate, []).append(span)
+    return strips
+
+
+def draw_resistor(unit, x, y):
+    cell = place(unit.kind, {"w": um(unit.w), "l": um(unit.l), "b": unit.b}, x, y)
+    pads = sorted((box for box in boxes(cell, "Metal1")), key=lambda box: (box.bottom, box.left))
+    pads = sorted(pads, key=lambda box: box.left) if unit.b % 2 else pads
+    terminals = {}
+    for net, pad in zip(unit.nets, pads):
+        center = pad.center()
+        slot = x + center.x if pad.bottom < 0 else x + pad.right + 0.8
+        level = y + center.y
+        cut("Metal1", x + center.x, level)
+        rect("Metal2", x + center.x - 0.25, level - 0.2, slot + 0.25, level + 0.2)
+        terminals[net] = (slot, level)
+    return terminals
+
+
+def draw_capacitor(unit, x, y):
+    """The MIM with its bottom plate's tab and its top plate brought down to Metal5."""
+    place(unit.kind, {"w": um(unit.w), "l": um(unit.l)}, x + 0.6, y + 0.6)
+    plate = y
+    top_plate, bottom_plate = unit.nets
+    rect("TopMetal1", x + 4.0, plate - 3.4, x + 6.0, plate + 1.0)
+    rect("TopVia1", x + 4.79, plate - 2.81, x + 5.21, plate - 2.39)
+    rect("Metal5", x + 4.4, plate - 3.2, x + 5.6, plate - 2.0)
+    return {bottom_plate: (x + 1.0, plate + 0.3), top_plate: (x + 5.0, plate - 2.6)}
+
+
+# ---------------------------------------------------------------- bands
+# Each band of units has a channel of Metal4 tracks below it, one for each of
+# its nets. A unit drops Metal3 from its Metal2 strips to those tracks, and a
+# Metal5 spine joins the tracks of one net across the bands.
+tracks = {}          # net -> list of (y, width, xs)
+drops_m5 = {}        # net -> list of (x, y_top) tabs of the capacitor
+keepout = []         # x ranges with no spine
+
+
+def draw_band(name, base):
+    """Draw one band above the channel that starts at `base`; return the band's top."""
+    units = BANDS[name]
+    kind = BAND_KIND[name]
+    nets = sorted({net for unit in units for net in unit.nets} | ({SUPPLY[kind]} if kind else set()),
+                  key=lambda net: (net not in WIDE, net))
+
+    # channel tracks
+    level = base + 0.3
+    track = {}
+    for net in nets:
+        width = WIDE.get(net, 0.38)
+        track[net] = [level + width / 2, width, []]
+        level += width + TRACK_GAP
+    channel_top = level + 0.3
+
+    # devices
+    x = 0.0
+    active = channel_top + (3.4 if kind else 4.0)
+    drops = []
+    for unit in units:
+        if isinstance(unit, Unit):
+            strips = draw_mos(unit, x, active)
+            for slot, net in enumerate(unit.nets):
+                column = x + 0.5 + slot * SLOT
+                drops.append((column, net, [(low + high) / 2 for low, high in strips[net]]))
+        elif unit.kind == "cmim":
+            for net, (column, start) in draw_capacitor(unit, x, active).items():
+                drops_m5.setdefault(net, []).append((column, start))
+                track[net][2].append(column)
+                keepout.append((column - 1.5, column + 1.5))
+        else:
+            for net, (column, level) in draw_resistor(unit, x, active).items():
+                drops.append((column, net, [level]))
+        x += unit.footprint + GAP
+    right = x - GAP
+    tallest = max(unit.height for unit in units)
+
+    # drops from the strips to the tracks
+    for column, net, levels in drops:
+        bottom = track[net][0]
+        rect("Metal3", column - 0.15, bottom - 0.2, column + 0.15, max(levels) + 0.2)
+        for level in levels:
+            cut("Metal2", column, level)
+        cut("Metal3", column, bottom)
+        track[net][2].append(column)
+
+    # substrate ties or well ties, joined to the supply track at both ends
+    if kind:
+        supply = SUPPLY[kind]
+        tie = channel_top + 0.6
+        tap = "ptap1" if kind == "nmosHV" else "ntap1"
+        place(tap, {"w": um(right + 5.0), "l": "1u"}, -2.5, tie)
+        for column in (-1.5, right + 1.5):
+            stack(column, tie + 0.5, "Metal1", "Metal3")
+            rect("Metal3", column - 0.15, track[supply][0] - 0.2, column + 0.15, tie + 0.7)
+            cut("Metal3", column, track[supply][0])
+            track[supply][2].append(column)
+        rect("ThickGateOx", -0.8, active - 1.0, right + 0.8, active + tallest + 0.7)
+        if kind == "pmosHV":
+            rect("NWell", -3.5, tie - 0.8, right + 3.5, active + tallest + 1.0)
+
+    for net, (level, width, xs) in track.items():
+        tracks.setdefault(net, []).append([level, width, xs])
+    return active + tallest + 1.5
+
+
+# ---------------------------------------------------------------- spines
+def draw_spines(left, right):
+    """One Metal5 spine for each net that spans bands, or that is a port."""
+    taken = []
+    slots = []
+    column = left
+    while column < right:
+        if all(not low <= column <= high for low, high in keepout):
+            slots.append(column)
+        column += SPINE_PITCH
+    spines = {}
+    order = sorted(tracks, key=lambda net: (net not in WIDE, net))
+    for net in order:
+        if len(tracks[net]) < 2 and net not in PORTS:
+            continue
+        xs = sorted(x for level, width, columns in tracks[net] for x in columns)
+        middle = xs[len(xs) // 2]
+        free = [slot for slot in slots if slot not in taken]
+        slot = min(free, key=lambda slot: abs(slot - middle))
+        taken.append(slot)
+        spines[net] = slot
+    # a port that no device uses still gets its labelled stub
+    for net in PORTS:
+        if net not in tracks:
+            free = [slot for slot in slots if slot not in taken]
+            spines[net] = free[0]
+            taken.append(free[0])
+            tracks[net] = [[-1.0, 0.38, []]]
+    for net, slot in spines.items():
+        width = SPINE_WIDE.get(net, 0.6)
+        levels = [level for level, _, _ in tracks[net]]
+        low, high = min(levels), max(levels)
+        if high - low < 2.0:
+            high = low + 2.0
+        rect("Metal5", slot - width / 2, low - 0.6, slot + width / 2, high + 0.6)
+        for level, track_width, columns in tracks[net]:
+            columns.append(slot)
+            for dx in ([-0.4, 0.4] if width > 1 else [0.0]):
+                for dy in ([-0.22, 0.22] if track_width > 0.9 else [0.0]):
+                    cut("Metal4", slot + dx, level + dy)
+        if net in PORTS:
+            top.shapes(LAYER["Metal5.text"]).insert(db.DText(net, db.DTrans(slot, (low + high) / 2)))
+    return spines
+
+
+def draw_tracks():
+    for net, rows in tracks.items():
+        for level, width, columns in rows:
+            rect("Metal4", min(columns) - 0.5, level - width / 2, max(columns) + 0.5, level + width / 2)
+    for net, tabs in drops_m5.items():
+        level = tracks[net][-1][0]
+        for column, start in tabs:
+            rect("Metal5", column - 0.3, level - 0.3, column + 0.3, start)
+            cut("Metal4", column, level)
+
+
+# ---------------------------------------------------------------- build
+replica_pair()
+mirror()
+pmos_sources()
+high_range()
+compensation()
+power_down()
+check_fingers()
+
+base = 0.0
+for band in BANDS:
+    base = draw_band(band, base)
+width = max(x for rows in tracks.values() for _, _, xs in rows for x in xs)
+draw_spines(0.0, width)
+draw_tracks()
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
+box = top.dbbox()
+print(f"{OUTPUT}: {box.width():.1f} x {box.height():.1f} um")
