@@ -19,10 +19,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "ifs $&ifs rnom $&rnom" > dc_meta.txt
+* The sweep runs from +FS down, because the operating point at -FS failed in
+* gmin and source stepping at ss_cold with 3.6 V, and each later point starts
+* from the one before.
 let step = ifs / 20
-let start = -ifs - step
-let stop = ifs + step
-dc IPH $&start $&stop $&step
+let start = ifs + step
+let stop = -ifs - step
+let down = -step
+dc IPH $&start $&stop $&down
 let iin_total = vpin#branch
 wrdata dc.txt iin_total v(vout) v(vmid)
 .endc

@@ -10,7 +10,7 @@
 * MA1 carries more than the low range's full scale, and MA1 with MA1H more
 * than the high range's, so a collapsed A node can not hold X low. MA2 is
 * referred to Y, not X, so that a railed A node still turns the mirror on.
-XM1      G      G      Y      VSS    sg13_hv_nmos w=160u l=1u  ng=16   $ replica of MA1, weak inversion at 16 uA
+XM1      G      G      Y      VSS    sg13_hv_nmos w=160u l=1u  ng=16   $ replica of MA1, weak inversion at 21 uA
 XMA1     A      G      XS     VSS    sg13_hv_nmos w=160u l=1u  ng=16   $ common gate sensing X, same as M1
 XMA2     B      A      Y      VSS    sg13_hv_nmos w=160u l=1u  ng=16   $ weak inversion, Vds of MA1 near Vgs of M1
 XMA3     M      B      S3     VDDA   sg13_hv_pmos w=160u l=0.5u ng=16  $ wide, so B stays above Y at ss_cold and +FS
@@ -21,16 +21,17 @@ XRS3     S3     VDDA   VSS           rppd w=1u l=6u                    $ 1.6 kOh
 * In the high range MA1H adds conductance at X but no gain, so the X pole
 * moves up with the loop gain. It carries the high range's class-A current,
 * and MPZH copies that current into Z. Its drain sits about 0.6 V lower than
-* M1's, and in weak inversion the lost DIBL costs a fifth of its current, so
-* it is ten times M1 for about eight times the current.
-XMA1H    DH     G      X      VSS    sg13_hv_nmos w=1600u l=1u ng=160  $ ten times M1, about 115 uA
+* M1's, and in weak inversion the lost DIBL costs a fifth of its current at
+* ss_cold, which leaves too little for the mirror at -FS unless it is sized
+* for it.
+XMA1H    DH     G      X      VSS    sg13_hv_nmos w=1200u l=1u ng=120  $ 7.5 times M1, 150 uA at tt
 XMPH     DH     DH     SH     VDDA   sg13_hv_pmos w=460u l=2u  ng=46   $ diode, keeps DH low impedance
 XSWH     SH     RNGB   VDDA   VDDA   sg13_hv_pmos w=80u  l=0.5u ng=8   $ range switch, under 50 mV at 120 uA
 XMPZH    Z      DH     SHZ    VDDA   sg13_hv_pmos w=460u l=2u  ng=46   $ copy of MPH into Z
 XSWHZ    SHZ    RNGB   VDDA   VDDA   sg13_hv_pmos w=80u  l=0.5u ng=8   $ matches XSWH
 
-XPG      G      VBP    VDDA   VDDA   sg13_hv_pmos w=140u l=4u  ng=14   $ 16 uA at tt, no cascode for headroom
-XPA      A      VBP    VDDA   VDDA   sg13_hv_pmos w=140u l=4u  ng=14   $ 560 um2 for matching against XPZ
+XPG      G      VBP    VDDA   VDDA   sg13_hv_pmos w=180u l=4u  ng=18   $ 21 uA at tt, no cascode for headroom
+XPA      A      VBP    VDDA   VDDA   sg13_hv_pmos w=180u l=4u  ng=18   $ 720 um2 for matching against XPZ
 XPB      B      VBP    VDDA   VDDA   sg13_hv_pmos w=40u  l=2u  ng=4    $ 10 uA, gm of MA2 sets the second pole
 
 * A collapse of A, when X falls below Y, drags B down through the Miller
@@ -53,8 +54,8 @@ XCC      AC     B                    cap_cmim w=42u l=42u              $ 2.6 pF,
 * its gate area would put a slow pole on M if a matched diode set it. MD is
 * therefore a short wide diode that need not match, carrying about five
 * times the mirror's current, so that the loop alone sets the X current.
-XMD      M      M      VSS    VSS    sg13_hv_nmos w=30u  l=2u  ng=3    $ fast diode, 76 uA at tt and zero input
-XMN4     NX     M      VSS    VSS    sg13_hv_nmos w=24u  l=8u  ng=3    $ X side, 192 um2, gm/I near 6 at 16 uA
+XMD      M      M      VSS    VSS    sg13_hv_nmos w=30u  l=2u  ng=3    $ fast diode, 100 uA at tt and zero input
+XMN4     NX     M      VSS    VSS    sg13_hv_nmos w=24u  l=8u  ng=3    $ X side, 192 um2, strong inversion at 21 uA
 XMN5     NZ     M      VSS    VSS    sg13_hv_nmos w=24u  l=8u  ng=3    $ Z side, matched to MN4
 XMN2     X      VCN    NX     VSS    sg13_hv_nmos w=72u  l=0.5u ng=8   $ X cascode, low Vov
 XMN3     Z      VCN    NZ     VSS    sg13_hv_nmos w=72u  l=0.5u ng=8   $ Z cascode, same as MN2
@@ -79,7 +80,7 @@ XMSM     SS     SS     VSS    VSS    sg13_hv_nmos w=40u  l=1u  ng=4    $ wide, V
 * ---------------------------------------------------------------- Z source
 * Every DC current into X returns through Z, so the Z source equals MA1's
 * current. MPZH adds MA1H's current in the high range.
-XPZ      PZ     VBP    VDDA   VDDA   sg13_hv_pmos w=140u l=4u  ng=14   $ matches XPA
+XPZ      PZ     VBP    VDDA   VDDA   sg13_hv_pmos w=180u l=4u  ng=18   $ matches XPA
 XPZC     Z      VBPC   PZ     VDDA   sg13_hv_pmos w=60u  l=1u  ng=6    $ cascode
 
 * ---------------------------------------------------------------- power-down

@@ -16,13 +16,13 @@ XM1     nmosHV   160    1     16   G      G      Y
 XMA1    nmosHV   160    1     16   A      G      XS
 XMA2    nmosHV   160    1     16   B      A      Y
 XMA3    pmosHV   160    0.5   16   M      B      S3
-XMA1H   nmosHV   1600   1     160  DH     G      X
+XMA1H   nmosHV   1200   1     120  DH     G      X
 XMPH    pmosHV   460    2     46   DH     DH     SH
 XSWH    pmosHV   80     0.5   8    SH     RNGB   VDDA
 XMPZH   pmosHV   460    2     46   Z      DH     SHZ
 XSWHZ   pmosHV   80     0.5   8    SHZ    RNGB   VDDA
-XPG     pmosHV   140    4     14   G      VBP    VDDA
-XPA     pmosHV   140    4     14   A      VBP    VDDA
+XPG     pmosHV   180    4     18   G      VBP    VDDA
+XPA     pmosHV   180    4     18   A      VBP    VDDA
 XPB     pmosHV   40     2     4    B      VBP    VDDA
 XBCL    pmosHV   4      1     1    B      B      VDDA
 XSWZ    pmosHV   10     0.5   1    AC     RNGB   AC1
@@ -40,7 +40,7 @@ XPS     pmosHV   20     2     2    VCN    VBP    VDDA
 XPSH    pmosHV   160    2     16   VCN    VBPH   VDDA
 XMSC    nmosHV   24     0.5   3    VCN    VCN    SS
 XMSM    nmosHV   40     1     4    SS     SS     VSS
-XPZ     pmosHV   140    4     14   PZ     VBP    VDDA
+XPZ     pmosHV   180    4     18   PZ     VBP    VDDA
 XPZC    pmosHV   60     1     6    Z      VBPC   PZ
 XCLN    nmosHV   4      0.5   1    X      ENB    Y
 XCLP    pmosHV   8      0.5   1    X      EN     Y
@@ -220,15 +220,15 @@ def mirror():
 
 def pmos_sources():
     # XPA against XPZ is cross-coupled over two bands, XPG beside them
-    BANDS["sources_1"] += ([dummy("XPA", 1)] + pattern("XPA XPZ", 7) + [dummy("XPA", 1)]
-                           + pattern("XPG", 7) + pattern("XPB", 4) + pattern("XBCL", 1))
-    BANDS["sources_2"] += ([dummy("XPA", 1)] + pattern("XPZ XPA", 7) + [dummy("XPA", 1)]
-                           + pattern("XPG", 7) + pattern("XPZC", 6))
+    BANDS["sources_1"] += ([dummy("XPA", 1)] + pattern("XPA XPZ", 9) + [dummy("XPA", 1)]
+                           + pattern("XPG", 9) + pattern("XPB", 4) + pattern("XBCL", 1))
+    BANDS["sources_2"] += ([dummy("XPA", 1)] + pattern("XPZ XPA", 9) + [dummy("XPA", 1)]
+                           + pattern("XPG", 9) + pattern("XPZC", 6))
 
 
 def high_range():
-    BANDS["high_nmos_1"] += pattern("XMA1H " * 5, 16)
-    BANDS["high_nmos_2"] += pattern("XMA1H " * 5, 16)
+    BANDS["high_nmos_1"] += pattern("XMA1H " * 5, 12)
+    BANDS["high_nmos_2"] += pattern("XMA1H " * 5, 12)
     BANDS["high_pmos_1"] += pattern("XMPH XMPZH", 23)
     BANDS["high_pmos_2"] += pattern("XMPZH XMPH", 23)
     BANDS["switches"] += pattern("XSWH", 8) + pattern("XSWHZ", 8)

@@ -189,8 +189,9 @@ def _run_files(folder, stem):
 def bench_dc(folder):
     meta = read_meta(os.path.join(folder, "dc_meta.txt"))
     table = read_table(os.path.join(folder, "dc.txt"))
-    current = column(table, "iin_total")
-    vout = column(table, "v(vout)")
+    order = np.argsort(column(table, "iin_total"))
+    current = column(table, "iin_total")[order]
+    vout = column(table, "v(vout)")[order]
     vmid = column(table, "v(vmid)").mean()
     fs_current = meta["ifs"]
     fs_volts = full_scale(current, vout, fs_current)

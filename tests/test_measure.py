@@ -203,6 +203,17 @@ def test_bench_dc_end_to_end(tmp_path):
     assert figures["inl_pct"] < 1e-6
 
 
+def test_bench_dc_reads_a_falling_sweep(tmp_path):
+    falling = CURRENT[::-1]
+    vout = 1.65 - 50e3 * falling + 1e-3
+    write_table(tmp_path / "dc.txt", ["i-sweep", "iin_total", "v(vout)", "v(vmid)"],
+                [falling, falling, vout, np.full_like(falling, 1.65)])
+    (tmp_path / "dc_meta.txt").write_text("ifs 1e-05 rnom 50000")
+    figures = measure.bench_dc(str(tmp_path))
+    assert figures["rt_kohm"] == pytest.approx(50)
+    assert figures["transfer_error_pct"] == pytest.approx(0.2)
+
+
 @pytest.mark.parametrize("widths", [(1e6, 3e6), (3e6, 1e6)])
 def test_bench_ac_takes_the_narrowest(tmp_path, widths):
     for index, pole in enumerate(widths, start=1):
