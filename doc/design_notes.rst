@@ -81,7 +81,8 @@ X impedance. The failures below were met on the way.
   the large gate area does not put a slow pole on M. 6.92 mV at ss_cold (schematic,
   ``signoff sim signoff/rastia.toml offset --corner ss_cold``, 30 samples). The later
   loop changes (1.13) raised the class-A current to 16 uA at tt with 140u/4u sources and
-  gave 6.78 mV on the schematic. The figures on the extracted conveyor are in the README.
+  gave 6.78 mV on the schematic, and the further rise to 21 uA for the crossings (1.17)
+  8.06 mV. The figures on the extracted conveyor are in the README.
 
 1.10 Junction areas
   Every MOS device leaves as, ad, ps and pd at 0, so the kit's device subcircuits
@@ -117,8 +118,8 @@ X impedance. The failures below were met on the way.
   the Miller capacitor. The way out was more MA1 current, which raises both the loop
   transconductance and the open-loop conductance at X: the class-A current went from
   15 uA to 16 uA at tt (17.5 uA nominal), the Miller capacitor to 2.6 pF with the zero near
-  3.3 MHz. The 55 degree design target is met at tt and ss_cold but not at ff_hot with
-  20 pF (50.1 degrees extracted).
+  3.3 MHz. With that step the 55 degree design target was met at tt and ss_cold but not at
+  ff_hot with 20 pF (50.1 degrees extracted). The step of 1.17 met it there too.
 
 1.15 Rail excursion at wake-up
   In power-down G and A were pulled to VSS and B to VDDA. At enable VBP arrived within
@@ -127,8 +128,12 @@ X impedance. The failures below were met on the way.
   VOUT stayed near the rail and settled at 3.1 us at ss_cold. G and A now rest at Y in
   power-down, where every device on them is still off, so they climb one Vgs at enable.
   The loop closes within about 0.3 us and the wake-up time at ss_cold fell to 1.36 us.
-  Z still reaches about 2.87 V for about 0.2 us, because XPZ conducts before the Miller
-  loop has slewed.
+  Z still moves beyond its range while the Miller loop slews: at ss_cold it reaches about
+  2.93 V for about 0.2 us and at tt 3.17 V, and then undershoots to 0.2 to 0.5 V before it
+  settles (scratch wake decks from the committed circuits, I_IN = +-10 uA). Resting B at Y
+  in power-down, with MA3's source opened by a switch, cut the peak at tt to 2.46 V but
+  left the undershoot, so it was not adopted. VOUT floats in power-down and starts from
+  wherever it was left.
 
 1.16 Power-down levels
   The wake bench used a 1 TOhm shunt on every node to reach a power-down operating point.
@@ -137,11 +142,23 @@ X impedance. The failures below were met on the way.
   was removed, and the remaining stack nodes (NX, NZ, PZ, SS, SH, SHZ) lie between two
   off devices and do not set what the wake-up starts from.
 
-1.17 Recovery from overload
-  Beyond full scale a class-A conveyor runs out of current: at -2 FS in the 50 kOhm
-  range the mirror turns off, X droops and A collapses to X. From -2 FS to +FS VOUT
-  stays at the rail for about 2.5 us and settles at 3.35 us at ss_cold (doc/crossings.rst).
-  It is recorded and not changed.
+1.17 X impedance at the crossings
+  With ff devices and the wcs resistors and capacitors at 85 C and 3.6 V, the X impedance
+  was 113 Ohm (run of make crossings on the extracted conveyor). The loop gain at 100 kHz
+  scales with 1/(CC RS3), and both passives move by about 10%, while the weak-inversion
+  MA1 has its least gm when hot. The class-A current was raised again, to 21 uA at tt,
+  with 180u/4u matched sources, which raises gm1 and the open-loop conductance at X
+  together: 81 Ohm at that crossing and 58 to 64 Ohm at the locked corners on the
+  schematic, with 58.7 degrees at ff_hot and 20 pF. MA1H went down to 7.5 times M1 so that
+  the high range's class-A current, and with it the active current, stayed where it was.
+  The offset on the schematic rose to 8.06 mV at ss_cold.
+
+1.18 Recovery from overload
+  Beyond full scale a class-A conveyor runs out of current. With 17.5 uA of class-A
+  current, -2 FS in the 50 kOhm range turned the mirror off, X drooped and A collapsed to
+  X, and from -2 FS to +FS VOUT stayed at the rail for about 2.5 us and settled at 3.35 us
+  at ss_cold. With 21 uA at tt (1.17), just above twice full scale, the same case settles
+  in 0.72 us (doc/crossings.rst).
 
 2 Bias cell and level shifter
 =============================
@@ -239,9 +256,14 @@ X impedance. The failures below were met on the way.
   The loop bench rebuilt the top cell's connections by hand to break X from XS. The top
   cell and the loop bench now both instantiate rastia_core, whose XS and XF are ports.
 
-5.5 Loop operating point at ss_cold and 3.6 V
-  At the crossing of ss_cold with 3.6 V the loop bench's operating point failed in gmin
-  and source stepping. A nodeset of IIN and XS at VMID lets it converge.
+5.5 Operating points at ss_cold and 3.6 V
+  At the crossing of ss_cold with 3.6 V the operating points of the loop bench and of the
+  dc bench's first point (-FS) failed in gmin and source stepping, and the transient
+  operating point stopped with a timestep too small. The same deck converged or failed
+  with small changes, which points at a hard starting point rather than a broken circuit:
+  the points at 0 and +FS converge directly. The loop bench sets IIN and XS to VMID as a
+  nodeset, and the dc bench sweeps from +FS down, so every later point starts from the
+  one before.
 
 6 Layout of the conveyor
 ========================

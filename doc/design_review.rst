@@ -108,9 +108,9 @@ sign-off of the whole circuit with the extracted conveyor, run X1 the crossings
        moderate inversion
      - high
      - Strong-inversion 24u/8u mirror pair with switched high-range segments, a fast
-       diode that need not match, 140u/4u matched sources (design notes 1.9)
-     - offset bench, 30 samples a corner, extracted conveyor: see the README (run S2);
-       row offset_sigma met
+       diode that need not match, 180u/4u matched sources (design notes 1.9)
+     - offset bench, 30 samples a corner, extracted conveyor, run S2: 6.85 mV at
+       ss_cold, 4.19 mV at tt, 2.77 mV at ff_hot; row offset_sigma met
    * - F2
      - Fingers wider than the 10 um a finger for which the sg13_hv models are valid
      - high
@@ -122,15 +122,16 @@ sign-off of the whole circuit with the extracted conveyor, run X1 the crossings
      - medium
      - G and A rest at Y in power-down, so the loop closes about 0.3 us after enable
        (design notes 1.15)
-     - wake bench, run S2: row wakeup met within the 2.4 us budget at every corner. Z
-       still reaches about 2.87 V for about 0.2 us at ss_cold, because the Z source
-       conducts before the loop has slewed; not fixed
+     - wake bench, run S2: 1.31 us worst (ss_cold), within the 2.4 us budget at every
+       corner. While the loop slews, Z still overshoots for about 0.2 us and then
+       undershoots (design notes 1.15); not fixed
    * - F4
      - pm_conveyor 47.3 deg at ff_hot, 20 pF, against a 55 deg design target
      - medium
-     - Compensation reworked with the mirror (design notes 1.12 to 1.14)
-     - loop bench, run S2: the 55 deg target is met at tt and ss_cold and missed at
-       ff_hot with 20 pF (see the README); row pm_conveyor met
+     - Compensation reworked with the mirror, and more class-A current in MA1 (design
+       notes 1.12 to 1.14, 1.17)
+     - loop bench, run S2: 57.8 deg worst (ff_hot, 20 pF, 50 kOhm range), so the 55 deg
+       target is met at every corner; row pm_conveyor met
    * - F5
      - The wake bench's 1 TOhm shunt set the power-down state of every floating node
      - medium

@@ -192,26 +192,18 @@ def test_unsettled_record_fails():
 
 # ---------------------------------------------------------------- benches
 
-def test_bench_dc_end_to_end(tmp_path):
-    vout = 1.65 - 50e3 * CURRENT + 1e-3
+@pytest.mark.parametrize("order", [1, -1])
+def test_bench_dc_end_to_end(tmp_path, order):
+    # The deck sweeps from +FS down, and a rising sweep must read the same.
+    current = CURRENT[::order]
+    vout = 1.65 - 50e3 * current + 1e-3
     write_table(tmp_path / "dc.txt", ["i-sweep", "iin_total", "v(vout)", "v(vmid)"],
-                [CURRENT, CURRENT, vout, np.full_like(CURRENT, 1.65)])
+                [current, current, vout, np.full_like(current, 1.65)])
     (tmp_path / "dc_meta.txt").write_text("ifs 1e-05 rnom 50000")
     figures = measure.bench_dc(str(tmp_path))
     assert figures["rt_kohm"] == pytest.approx(50)
     assert figures["transfer_error_pct"] == pytest.approx(0.2)
     assert figures["inl_pct"] < 1e-6
-
-
-def test_bench_dc_reads_a_falling_sweep(tmp_path):
-    falling = CURRENT[::-1]
-    vout = 1.65 - 50e3 * falling + 1e-3
-    write_table(tmp_path / "dc.txt", ["i-sweep", "iin_total", "v(vout)", "v(vmid)"],
-                [falling, falling, vout, np.full_like(falling, 1.65)])
-    (tmp_path / "dc_meta.txt").write_text("ifs 1e-05 rnom 50000")
-    figures = measure.bench_dc(str(tmp_path))
-    assert figures["rt_kohm"] == pytest.approx(50)
-    assert figures["transfer_error_pct"] == pytest.approx(0.2)
 
 
 @pytest.mark.parametrize("widths", [(1e6, 3e6), (3e6, 1e6)])

@@ -43,57 +43,90 @@ The pins of the top cell `rastia` are listed in the following table.
 | VOUT  | VMID +- 0.5 V         | drives the 5 pF sampling load, high impedance in power-down |
 
 Each leaf cell is a hand-written SPICE subcircuit in `circuits/`, and each bench a plain
-ngspice deck in `benches/`. The arithmetic that `.meas` can not do is in `rastia/measure.py`.
-Design failures and their fixes are in `doc/design_notes.rst`, the review of the plan in
-`doc/design_review.rst`.
+ngspice deck in `benches/`. `rastia_core` in `circuits/rastia.spice` connects the blocks with
+the conveyors' feedback inputs XS and XF as ports, which the top cell ties to IIN and VOUT and
+the loop bench breaks. The arithmetic that `.meas` can not do is in `rastia/measure.py`.
+Design failures and their fixes are in `doc/design_notes.rst`, the review of the plan and of
+the first landing in `doc/design_review.rst`, and the crossings and limit cases in
+`doc/crossings.rst`.
 
-## 2 Results
+## 2 Drawn input conveyor
 
-Every figure below comes from run S1: `signoff run signoff/rastia.toml`, whole, on the
-circuits as committed with this table, at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and
-ff_hot (3.6 V, 85 C), with 30 fixed-seed mismatch samples a corner for the offset. Every
-figure is from the schematic (transistor netlists with the kit's junction areas and each
-cell's estimated wire loads). Nothing is drawn or extracted yet, and no figure comes from
-a model. The worst value over corners and inputs is listed in the following table.
+The input conveyor `rastia_ccii` is drawn by `layout/rastia_ccii.py`, a klayout.db script that
+places the kit's PCells (SG13_dev) and writes `build/gds/rastia_ccii.gds`. The replica pair
+M1 and MA1, the X-to-Z mirror with its high-range segments and cascodes, and the matched
+sources XPA and XPZ are common-centroid arrays with dummies at their ends. The cell measures
+155.2 um by 290.5 um, 45,080 um2, with 2.17 pF of extracted wiring capacitance (run S2). Its
+own configuration `signoff/rastia_ccii.toml` judges DRC, LVS and the row `ccii_zin`, and its
+extracted netlist replaces the schematic in every row of the whole circuit.
+`rastia/rules.py` measures two of the kit's rules on the GDS as well, LU.b and the
+wide-line spacing of Metal1 to Metal5 and TopMetal2.
 
-| Row            | Limit            | Worst         | Where                      | Status   |
-|----------------|------------------|---------------|----------------------------|----------|
-| zin            | <= 100 Ohm       | 83.1 Ohm      | ss_cold, 50 kOhm range     | met      |
-| bw_50k         | >= 1 MHz         | 1.94 MHz      | ss_cold                    | met      |
-| inl            | <= 0.5 %FS       | 0.165 %FS     | ss_cold, 50 kOhm range     | met      |
-| wakeup         | <= 3 us          | 2.81 us       | ss_cold, I_IN = -10 uA     | met      |
-| idd_active     | <= 800 uA        | 592 uA        | tt, 5 kOhm range           | met      |
-| idd_pd         | <= 100 nA        | 8.7 nA        | ff_hot                     | met      |
-| offset_sigma   | <= 10 mV         | 16.98 mV      | ss_cold (10.59 mV at tt)   | missed   |
-| transfer_tt    | <= 3 %FS         | 0.74 %FS      | tt, 50 kOhm range          | met      |
-| rt_50k         | 31 to 76 kOhm    | 32.8 to 72.5  | ff_hot to ss_cold          | met      |
-| rt_5k          | 4.3 to 5.8 kOhm  | 4.54 to 5.43  | ff_hot to ss_cold          | met      |
-| pm_conveyor    | >= 45 deg        | 47.3 deg      | ff_hot, 20 pF, 50 kOhm     | met      |
-| pm_buffer      | >= 45 deg        | 54.9 deg      | ff_hot                     | met      |
-| startup        | <= 10 us         | 1.88 us       | ss_cold, 50 kOhm range     | met      |
-| noise (stretch)| <= 8 pA/rtHz     | 3.98 pA/rtHz  | ff_hot, a .noise estimate  | met      |
-| bw_5k (stretch)| >= 5 MHz         | 14.5 MHz      | ss_cold                    | met      |
-| model_bw       | <= 10 %          | not built     |                            | pending  |
-| logic rows     | see the limits   | not built     |                            | pending  |
+![Drawn conveyor, generated from the GDS by layout/plot.py](doc/rastia_ccii_layout.png)
 
-The missed and unbuilt rows are listed in `signoff/pending` with their reasons, so the run
-ends in `SIGNOFF OPEN`. The planted fault (RANGE's true and complement swapped at the bias
-cell) fails the inl row, as it must.
+## 3 Results
 
-## 3 Use
+Every figure below comes from run S2: `signoff run signoff/rastia.toml --only spec -v` and
+`signoff run signoff/rastia_ccii.toml`, on the circuits and layout as committed with this
+table, at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C), with 30
+fixed-seed mismatch samples a corner for the offset. In every whole-circuit row the input
+conveyor is its extracted layout (Magic, capacitance only, drawn junction areas), and the
+level shifters, bias cell, range network and buffer are their schematics with estimated wire
+loads. No figure comes from a model. The worst value over corners and inputs is listed in
+the following table.
 
-Two commands serve a fresh machine with the kit, ngspice and signoff installed:
+| Row            | Limit            | Worst            | Where                        | Status   |
+|----------------|------------------|------------------|------------------------------|----------|
+| zin            | <= 100 Ohm       | 64.9 Ohm         | ss_cold, 50 kOhm range       | met      |
+| ccii_zin       | <= 100 Ohm       | 64.9 Ohm         | ss_cold, conveyor alone      | met      |
+| bw_50k         | >= 1 MHz         | 1.78 MHz         | ss_cold                      | met      |
+| inl            | <= 0.5 %FS       | 0.051 %FS        | ff_hot, 5 kOhm range         | met      |
+| wakeup         | <= 3 us          | 1.31 us          | ss_cold, I_IN = +10 uA       | met      |
+| idd_active     | <= 800 uA        | 720 uA           | tt, 5 kOhm range             | met      |
+| idd_pd         | <= 100 nA        | 9.1 nA           | ff_hot                       | met      |
+| offset_sigma   | <= 10 mV         | 6.85 mV          | ss_cold (4.19 mV at tt)      | met      |
+| transfer_tt    | <= 3 %FS         | 0.75 %FS         | tt, 5 kOhm range             | met      |
+| rt_50k         | 31 to 76 kOhm    | 32.8 to 72.6     | ff_hot to ss_cold            | met      |
+| rt_5k          | 4.3 to 5.8 kOhm  | 4.54 to 5.43     | ff_hot to ss_cold            | met      |
+| pm_conveyor    | >= 45 deg        | 57.8 deg         | ff_hot, 20 pF, 50 kOhm       | met      |
+| pm_buffer      | >= 45 deg        | 56.0 deg         | ff_hot                       | met      |
+| startup        | <= 10 us         | 0.63 us          | ss_cold, 50 kOhm range       | met      |
+| noise (stretch)| <= 8 pA/rtHz     | 3.51 pA/rtHz     | ff_hot, a .noise estimate    | met      |
+| bw_5k (stretch)| >= 5 MHz         | 15.6 MHz         | ss_cold                      | met      |
+| model_bw       | <= 10 %          | not built        |                              | pending  |
+| logic rows     | see the limits   | not built        |                              | pending  |
 
-| Command     | What it does                                                                 |
-|-------------|------------------------------------------------------------------------------|
-| `make sim`  | runs every bench of the whole circuit at the typical corner (`signoff sim`), and ends non-zero while a row is missed there (offset_sigma now) |
-| `make test` | runs the unit tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+The unbuilt rows are listed in `signoff/pending` with their reasons, so the run of the whole
+circuit ends in `SIGNOFF OPEN`, and the drawn conveyor's configuration in `SIGNOFF PASS`.
+Two planted faults are judged: RANGE's true and complement swapped at the bias cell, which
+fails the inl row, and the drains of the mirror diode and the X-side mirror device exchanged
+in the layout script, which fails LVS.
 
-`.ci/run` installs the Python packages (numpy, scipy, pytest) and the Debian packages
-(make, patch) that these use, and calls `make test`.
+The corners were also crossed outside sign-off (run X1, `make crossings`, recorded in
+`doc/crossings.rst`): slow and cold at 3.6 V, fast and hot at 3.0 V, and each process with
+the other end's resistors and capacitors, with the limit cases of overload recovery and a
+change of RANGE with EN high.
 
-The sign-off tool `signoff` is a tool the project needs. It judges every row of the
-specification at the corners in `signoff/rastia.limits.toml`, which is a copy of the locked
-limits and is never edited. Its last line is the verdict, and only `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which
-holds every figure not yet met, with its reason, and every part not yet built.
+## 4 Use
+
+The tools that the project needs are the sign-off tool `signoff`, ngspice, KLayout with the
+IHP SG13G2 kit under `PDK_ROOT`, and Python with numpy, scipy, pytest and klayout. The
+targets of the Makefile are listed in the following table.
+
+| Command          | What it does                                                                 |
+|------------------|------------------------------------------------------------------------------|
+| `make sim`       | runs every bench of the whole circuit at the typical corner (`signoff sim`), and ends non-zero while a row is missed there |
+| `make layout`    | draws the conveyor into `build/gds/rastia_ccii.gds`                            |
+| `make rules`     | measures LU.b and the wide-line spacing on the drawn conveyor                  |
+| `make plot`      | writes `doc/rastia_ccii_layout.png` from the GDS                               |
+| `make crossings` | runs the benches at the crossed corners and the limit cases, into `build/crossings` |
+| `make test`      | runs the unit tests, draws the conveyor, measures its rules, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+
+`.ci/run` installs the Python packages (numpy, scipy, pytest, klayout) and the Debian
+packages (make, patch) that these use, and calls `make test`.
+
+The sign-off tool `signoff` judges every row of the specification at the corners in
+`signoff/rastia.limits.toml` and `signoff/rastia_ccii.limits.toml`, which are copies of the
+locked limits and are never edited. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
+which holds every figure not yet met, with its reason, and every part not yet built.
