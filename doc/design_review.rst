@@ -154,6 +154,5 @@ power-down state. Run S2 is inside the budget (F3).
 
 The sign-off run was estimated at 15 to 35 CPU minutes. Run S1 took about 6 CPU minutes
 and 1 minute of wall time on 8 cores, without the model and the controller's flow. With
-the drawn conveyor, its extraction and the planted faults, the sign-off takes about 17
-minutes of wall time on 8 cores, most of it the planted circuit fault, which reruns its
-row on a copy of the project.
+the drawn conveyor, its extraction and the two planted faults, ``.ci/run`` took 500 s of
+wall time on 8 cores in a fresh clone, and it reproduced the figures of run S2 exactly.
