@@ -265,6 +265,12 @@ X impedance. The failures below were met on the way.
   nodeset, and the dc bench sweeps from +FS down, so every later point starts from the
   one before.
 
+5.6 Planted fault after the top cell moved
+  When the blocks moved into rastia_core, the patch of the planted fault that swaps RANGE's
+  true and complement at the bias cell no longer applied, and the sign-off reported the
+  fault as an error rather than a catch. The patch was written again against the new file,
+  and the inl row catches it.
+
 6 Layout of the conveyor
 ========================
 
