@@ -13,7 +13,7 @@ CROSSINGS := crossings/rastia_crossings.toml
 CROSS_AT  := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
 LOCKED_AT := tt,ss_cold,ff_hot
 
-.PHONY: all sim test unit layout plot rules signoff pending crossings clean
+.PHONY: all sim logic flow test unit layout plot rules signoff pending crossings clean
 
 all: test
 
@@ -26,6 +26,20 @@ sim:
 	    signoff sim $(CONFIG) $$bench --corner tt || status=1; \
 	done; \
 	exit $$status
+
+# ---------------------------------------------------------------- controller
+# Both RTL benches run into build/logic. The target fails unless each one
+# prints its figure and that figure is zero.
+logic:
+	@status=0; \
+	SIGNOFF_DIR= rtl/sim.sh bench || status=1; \
+	SIGNOFF_DIR= rtl/sim.sh reset || status=1; \
+	grep -qx 'failures = 0' build/logic/rastia_ctrl_tb.log || status=1; \
+	grep -qx 'unknowns = 0' build/logic/rastia_ctrl_reset_tb.log || status=1; \
+	exit $$status
+
+flow:
+	flow/run.sh
 
 # ---------------------------------------------------------------- layout
 $(GDS): layout/rastia_ccii.py

@@ -44,7 +44,11 @@ module rastia_ctrl #(
                     state   <= SETUP;
                 end
 
-                SETUP: begin
+                // A done in the cycle after the request cancels the burst
+                // before EN rises. Ignored here, it would leave EN high.
+                SETUP: if (done) begin
+                    state <= IDLE;
+                end else begin
                     en    <= 1'b1;
                     count <= wake_load - 1'b1;
                     state <= WAKE;

@@ -110,8 +110,9 @@ change of RANGE with EN high.
 ## 4 Use
 
 The tools that the project needs are the sign-off tool `signoff`, ngspice, KLayout with the
-IHP SG13G2 kit under `PDK_ROOT`, and Python with numpy, scipy, pytest and klayout. The
-targets of the Makefile are listed in the following table.
+IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog, the OpenROAD flow scripts under `FLOW_HOME`,
+and Python with numpy, scipy, pytest and klayout. The targets of the Makefile are listed in
+the following table.
 
 | Command          | What it does                                                                 |
 |------------------|------------------------------------------------------------------------------|
@@ -119,6 +120,8 @@ targets of the Makefile are listed in the following table.
 | `make layout`    | draws the conveyor into `build/gds/rastia_ccii.gds`                            |
 | `make rules`     | measures LU.b and the wide-line spacing on the drawn conveyor                  |
 | `make plot`      | writes `doc/rastia_ccii_layout.png` from the GDS                               |
+| `make logic`     | runs the controller's burst testbench and reset test with Icarus into `build/logic`, and ends non-zero unless both report zero |
+| `make flow`      | places and routes the controller with the stock OpenROAD flow in `build/flow`, and prints its violations and derated slacks |
 | `make crossings` | runs the benches at the crossed corners and the limit cases, into `build/crossings` |
 | `make test`      | runs the unit tests, draws the conveyor, measures its rules, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
