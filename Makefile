@@ -3,11 +3,13 @@
 # ==============================================================================
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIG    := signoff/rastia.toml
-BENCHES   := dc ac zin loop bufloop wake startup idd pd offset noise
+BENCHES   := dc ac zin loop bufloop wake startup idd pd offset noise burst
 PYTHON    ?= python3
 PDK_ROOT  ?= /opt/pdk
 KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
 GDS       := build/gds/rastia_ccii.gds
+IVERILOG  := iverilog -g2012 -Wall
+CTRL_SIM  := build/rtl/burst_ctrl.vvp
 
 CROSSINGS := crossings/rastia_crossings.toml
 CROSS_AT  := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
@@ -20,12 +22,18 @@ all: test
 # ---------------------------------------------------------------- main job
 # Every bench of the whole circuit at the typical corner, one after another.
 # All benches run, and the exit status is non-zero if any row was missed.
-sim:
+sim: $(CTRL_SIM)
 	@status=0; \
 	for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt || status=1; \
 	done; \
 	exit $$status
+
+# ---------------------------------------------------------------- controller
+# The burst bench loads this file into ngspice through d_cosim.
+$(CTRL_SIM): benches/burst_ctrl.sv rtl/rastia_ctrl.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -s burst_ctrl -o $@ $^
 
 # ---------------------------------------------------------------- layout
 $(GDS): layout/rastia_ccii.py
@@ -49,7 +57,7 @@ test: unit
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(GDS)
+signoff: $(GDS) $(CTRL_SIM)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \

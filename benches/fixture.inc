@@ -1,20 +1,7 @@
 * ==============================================================================
-* fixture.inc  Photodiode, mid-rail, range pin and load around RASTIA
+* fixture.inc  RASTIA in its fixture with a static range pin
 * ==============================================================================
-.include $ROOT/circuits/rastia.spice
-
-* ---------------------------------------------------------------- mid-rail and load
-VVMID    vmid_source  0      {vmid}
-RVMID    vmid_source  VMID   2
-CLOAD    VOUT         0      5p
-
-* ---------------------------------------------------------------- photodiode
-* IPH is the photocurrent as a current into IIN, so light gives IPH < 0.
-* The dark current is 100 pA at 27 C and doubles every 8 K.
-IPH      0            pd     dc {iin} ac 1
-CPD      pd           0      {csrc}
-BDARK    pd           0      I={idark*100p*pow(2, (temper - 27) / 8)}
-VPIN     pd           IIN    0
+.include $ROOT/benches/fixture_base.inc
 
 * ---------------------------------------------------------------- range pin
 VRANGE   range_source 0      {rng * vddd}
