@@ -1,0 +1,23 @@
+* RASTIA model block run, conveyor and range network waking at full scale
+.csparam t_enable={t_enable}
+.include $ROOT/benches/model/blocks.inc
+VEN      en_source    0      pwl(0 0 {t_enable} 0 {t_enable + 2n} {vddd})
+IREF     0            IBIAS  pwl(0 0 {t_enable} 0 {t_enable + 2n} 10u)
+
+* The range network loads Z as in the whole circuit, because Z slews and
+* overshoots on its own node capacitance while the conveyor wakes.
+XDUT     VDDB   0      VMID   X      X      Z      en_hv  enb_hv rng_hv rngb_hv vbp vbph vbpc rastia_ccii
+XRANGE   VDDB   0      VMID   Z      SENSE  rng_hv rngb_hv                                 rastia_range
+IIN      0      X      {iin}
+CPD      X      0      10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "start $&t_enable" > ccii_wake_meta.txt
+tran 2n 6u
+linearize v(sense) v(vmid)
+wrdata ccii_wake.txt v(sense) v(vmid)
+.endc
+.end
