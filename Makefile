@@ -15,7 +15,7 @@ CROSSINGS := crossings/rastia_crossings.toml
 CROSS_AT  := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
 LOCKED_AT := tt,ss_cold,ff_hot
 
-.PHONY: all sim logic flow test unit layout plot rules signoff pending crossings clean
+.PHONY: all sim logic flow test unit layout plot datasheet rules signoff pending crossings clean
 
 all: test
 
@@ -57,6 +57,11 @@ layout:
 
 plot: layout
 	$(KLAYOUT) layout/plot.py
+
+# The datasheet's curves from the last whole sign-off run, named by RUN.
+RUN ?= $(error name the sign-off run, for example make datasheet RUN=S3)
+datasheet:
+	$(PYTHON) doc/plot_datasheet.py build/signoff/rastia $(RUN)
 
 rules: $(GDS)
 	$(PYTHON) -m rastia.rules $(GDS) --top rastia_ccii

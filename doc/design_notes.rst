@@ -287,3 +287,71 @@ X impedance. The failures below were met on the way.
   Exchanging the drains of MN4 and MN5 can not be caught, since the two devices are
   identical and LVS sees the same circuit. The planted fault exchanges the drains of MD
   and MN4 instead, which LVS reports as a size mismatch.
+
+7 Error and noise model
+=======================
+
+7.1 Single-pole blocks
+  With one pole for the conveyor's current transfer, one for the buffer and a plain
+  resistance for X, the model's 50 kOhm bandwidth was 17% off the transistors at tt. The
+  simulated current transfer shows a doublet below the bandwidth and a complex pole pair
+  above it, and the buffer's transfer has the same shape. The X impedance needs two
+  breakpoints and the node capacitance. Both transfers are now fitted with a doublet and a
+  pole pair.
+
+7.2 Fit band
+  Fitted from 1 kHz to 20 MHz in the 50 kOhm range, the current transfer followed the
+  high-frequency pair and missed the doublet near the bandwidth. The fit band now ends at
+  about four times each range's bandwidth (10 MHz and 100 MHz).
+
+7.3 Z held at VMID
+  The first conveyor runs held Z at VMID, so they missed the current that the Z output
+  conductance takes as Z swings with the range resistor. The model's nonlinearity was
+  0.001 %FS against 0.017 %FS on the transistors. The conveyor is now also swept with Z at
+  VMID +-0.5 V, and the Z conductance is fitted as a function of the input current, since
+  it grows with the current.
+
+7.4 Block levels at ss_cold
+  At ss_cold the range resistor is 72.7 kOhm and the sense node swings +-0.73 V, not
+  +-0.5 V. The AC points of the blocks are therefore taken at the levels that the range
+  network's own run gives at -FS, 0 and +FS, not at the nominal ones.
+
+7.5 Wake-up constant with Z held
+  Run with Z held by a source, the conveyor settled in 0.84 us at ss_cold against 1.31 us
+  for the whole circuit, because the range network's charge and the current's polarity
+  were missing. The wake-up run now loads Z with the range network and is made at +FS and
+  -FS, and the slower one is used (1.26 us against 1.31 us).
+
+7.6 5 kOhm bandwidth at -FS
+  At ss_cold the model's 5 kOhm bandwidth at -FS is 13.9% above the transistors. Composing
+  the blocks' own simulated responses, with no fit at all, gives 17.7 MHz against 15.6 MHz,
+  so the error lies in splitting the circuit into blocks at this large current and not in
+  the fits. The 50 kOhm row is within 1.5% there. The 5 kOhm error is printed
+  (bw_error_5k_pct) and gates nothing.
+
+7.7 Vectors across plots
+  Vectors made with let inside a foreach loop were gone in the next plot, so the block
+  decks lost their sweep levels after the first analysis. The levels are .csparam values.
+
+7.8 EN in the static block decks
+  The static block decks first took EN from the wake decks' PWL source with the enable
+  time at zero, which is 0 V at the operating point, so the blocks sat in power-down. They
+  now hold EN at VDDD with a DC source.
+
+7.9 Model fault
+  The first model fault made rhigh ten times wider, which adds only 0.63 pF to the range
+  node and moved the 50 kOhm bandwidth from 2.72 to 1.87 MHz, still inside the 1 MHz row.
+  The planted fault now joins the 5 kOhm sense gate to Z, ahead of the force gate, so the
+  force gate's drop enters the gain and the transfer_tt row fails.
+
+8 Controller
+============
+
+8.1 Done during set-up
+  The controller spent one cycle in SETUP, latching the range before EN rises, and ignored
+  done there, so a done in that cycle left EN high for a whole burst. A done in SETUP now
+  returns to IDLE. The self-checking testbench found it.
+
+8.2 Core too small for the power ring
+  A core of 100 um snapped inward to the rows below 100 um, which the platform's power
+  ring does not accept. The core is 105 um and snaps to 104.6 um by 102.1 um.
