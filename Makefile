@@ -7,7 +7,8 @@ BENCHES   := dc ac zin loop bufloop wake startup idd pd offset noise burst model
 PYTHON    ?= python3
 PDK_ROOT  ?= /opt/pdk
 KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
-GDS       := build/gds/rastia_ccii.gds
+CELLS     := $(patsubst layout/%.py,%,$(wildcard layout/rastia_*.py))
+GDS       := $(CELLS:%=build/gds/%.gds)
 IVERILOG  := iverilog -g2012 -Wall
 CTRL_SIM  := build/rtl/burst_ctrl.vvp
 
@@ -49,11 +50,12 @@ flow:
 	flow/run.sh
 
 # ---------------------------------------------------------------- layout
-$(GDS): layout/rastia_ccii.py
-	$(KLAYOUT) layout/rastia_ccii.py
+# Every cell is drawn by its own script, which writes build/gds/CELL.gds.
+build/gds/%.gds: layout/%.py layout/drawing.py
+	$(KLAYOUT) $<
 
 layout:
-	$(KLAYOUT) layout/rastia_ccii.py
+	@for cell in $(CELLS); do $(KLAYOUT) layout/$$cell.py || exit 1; done
 
 plot: layout
 	$(KLAYOUT) layout/plot.py
@@ -64,7 +66,9 @@ datasheet:
 	$(PYTHON) doc/plot_datasheet.py build/signoff/rastia $(RUN)
 
 rules: $(GDS)
-	$(PYTHON) -m rastia.rules $(GDS) --top rastia_ccii
+	@status=0; for cell in $(CELLS); do \
+	    $(PYTHON) -m rastia.rules build/gds/$$cell.gds --top $$cell || status=1; \
+	done; exit $$status
 
 # ---------------------------------------------------------------- tests
 # The pending list is printed whatever the verdict, then the verdict stands.

@@ -4,8 +4,11 @@
 # Run from the project's root:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/rastia_ccii.py
 import os
+import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from drawing import begin, cut, draw_capacitor, draw_mos, draw_resistor, finish, label, place, rect, stack, um  # noqa: E402
 
 # ---------------------------------------------------------------- devices
 # Sizes and nets as in circuits/rastia_ccii.spice. A resize is an edit here,
@@ -83,56 +86,7 @@ WIDE = {"VSS": 1.0, "VDDA": 1.0}
 SPINE_WIDE = {"VSS": 1.6, "VDDA": 1.6}
 
 # ---------------------------------------------------------------- layout
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("rastia_ccii")
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "Metal5.text": (67, 25),
-}
-LAYER = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-METAL = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-CUT = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.shapes(LAYER[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def cut(lower, x, y):
-    """One 0.19 um via from metal `lower` to the next metal up."""
-    rect(CUT[lower], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def stack(x, y, lower, upper, pad=0.4):
-    """Vias from `lower` to `upper` at one point, with pads on the metals between."""
-    first, last = METAL.index(lower), METAL.index(upper)
-    for index in range(first, last):
-        cut(METAL[index], x, y)
-        if index > first:
-            rect(METAL[index], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
-
-
-def place(cell_name, params, x, y):
-    """Place one PCell variant at (x, y) and return its cell."""
-    cell = layout.create_cell(cell_name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-    return cell
-
-
-def boxes(cell, layer):
-    index = layout.find_layer(*LAYERS[layer])
-    return [shape.dbox for shape in cell.shapes(index).each() if shape.is_box()]
-
-
-def um(value):
-    return f"{value:g}u"
-
+top = begin("rastia_ccii")
 
 # ---------------------------------------------------------------- units
 class Unit:
@@ -255,69 +209,6 @@ def check_fingers():
             raise SystemExit(f"{name}: {placed.get(name, 0)} fingers placed, {spec['ng']} in the table")
 
 
-# ---------------------------------------------------------------- drawing a device
-def draw_mos(unit, x, y):
-    """Place a MOS unit with its active's lower left at (x, y); return its strips by net."""
-    cell = place(unit.kind, {"w": um(unit.finger_w * unit.fingers), "l": um(unit.length),
-                             "ng": unit.fingers}, x, y)
-    columns = sorted(box.center().x for box in boxes(cell, "Metal1") if box.height() > unit.finger_w - 0.01)
-    gates = sorted((box for box in boxes(cell, "GatPoly")), key=lambda box: box.left)
-    left, right = x, x + unit.footprint
-    height = unit.finger_w
-    strip = min(1.0, (height - 0.4) / 2)
-    strips = {}
-
-    # source and drain strips over the active
-    low = (y + 0.05, y + 0.05 + strip)
-    high = (y + height - 0.05 - strip, y + height - 0.05)
-    for index, column in enumerate(columns):
-        span = high if index % 2 == 0 else low
-        rect("Metal1", x + column - 0.13, y, x + column + 0.13, y + height)
-        cut("Metal1", x + column, (span[0] + span[1]) / 2)
-    for net, span in ((unit.drain, low), (unit.source, high)):
-        rect("Metal2", left, span[0], right, span[1])
-        strips.setdefault(net, []).append(span)
-
-    # gate contacts below the active
-    gate_left, gate_right = x + gates[0].left, x + gates[-1].right
-    rect("GatPoly", gate_left, y - 0.60, gate_right, y - 0.18)
-    rect("Metal1", gate_left, y - 0.52, gate_right, y - 0.26)
-    for gate in gates:
-        center = x + gate.center().x
-        rect("Cont", center - 0.08, y - 0.47, center + 0.08, y - 0.31)
-        cut("Metal1", center, y - 0.39)
-    span = (y - 0.54, y - 0.24)
-    rect("Metal2", left, span[0], right, span[1])
-    strips.setdefault(unit.gate, []).append(span)
-    return strips
-
-
-def draw_resistor(unit, x, y):
-    cell = place(unit.kind, {"w": um(unit.w), "l": um(unit.l), "b": unit.b}, x, y)
-    pads = sorted((box for box in boxes(cell, "Metal1")), key=lambda box: (box.bottom, box.left))
-    pads = sorted(pads, key=lambda box: box.left) if unit.b % 2 else pads
-    terminals = {}
-    for net, pad in zip(unit.nets, pads):
-        center = pad.center()
-        slot = x + center.x if pad.bottom < 0 else x + pad.right + 0.8
-        level = y + center.y
-        cut("Metal1", x + center.x, level)
-        rect("Metal2", x + center.x - 0.25, level - 0.2, slot + 0.25, level + 0.2)
-        terminals[net] = (slot, level)
-    return terminals
-
-
-def draw_capacitor(unit, x, y):
-    """The MIM with its bottom plate's tab and its top plate brought down to Metal5."""
-    place(unit.kind, {"w": um(unit.w), "l": um(unit.l)}, x + 0.6, y + 0.6)
-    plate = y
-    top_plate, bottom_plate = unit.nets
-    rect("TopMetal1", x + 4.0, plate - 3.4, x + 6.0, plate + 1.0)
-    rect("TopVia1", x + 4.79, plate - 2.81, x + 5.21, plate - 2.39)
-    rect("Metal5", x + 4.4, plate - 3.2, x + 5.6, plate - 2.0)
-    return {bottom_plate: (x + 1.0, plate + 0.3), top_plate: (x + 5.0, plate - 2.6)}
-
-
 # ---------------------------------------------------------------- bands
 # Each band of units has a channel of Metal4 tracks below it, one for each of
 # its nets. A unit drops Metal3 from its Metal2 strips to those tracks, and a
@@ -435,7 +326,7 @@ def draw_spines(left, right):
                 for dy in ([-0.22, 0.22] if track_width > 0.9 else [0.0]):
                     cut("Metal4", slot + dx, level + dy)
         if net in PORTS:
-            top.shapes(LAYER["Metal5.text"]).insert(db.DText(net, db.DTrans(slot, (low + high) / 2)))
+            label(net, slot, (low + high) / 2)
     return spines
 
 
@@ -466,7 +357,4 @@ width = max(x for rows in tracks.values() for _, _, xs in rows for x in xs)
 draw_spines(0.0, width)
 draw_tracks()
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
-box = top.dbbox()
-print(f"{OUTPUT}: {box.width():.1f} x {box.height():.1f} um")
+finish(OUTPUT)
