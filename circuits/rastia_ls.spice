@@ -30,13 +30,4 @@ XMyn        Y       q1      VSS     VSS   sg13_hv_nmos w=2u    l=0.45u ng=1   $ 
 XMybp       YB      q2      VDDA    VDDA  sg13_hv_pmos w=4u    l=0.4u  ng=1   $ 1 pF within 10 ns
 XMybn       YB      q2      VSS     VSS   sg13_hv_nmos w=2u    l=0.45u ng=1   $ 1 pF within 10 ns
 
-* --------------------------------------------------------------- wire estimates
-* Estimated wire loads, removed once the cell is drawn
-XCw_ab      AB      VSS     cparasitic c=5f
-XCw_nstack  nstack  VSS     cparasitic c=2f
-XCw_q1      q1      VSS     cparasitic c=5f
-XCw_q2      q2      VSS     cparasitic c=5f
-XCw_y       Y       VSS     cparasitic c=20f
-XCw_yb      YB      VSS     cparasitic c=20f
-
 .ends rastia_ls
