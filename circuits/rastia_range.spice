@@ -21,14 +21,4 @@ XMforce5p    Z      RNGB   TOP5K  VDDA   sg13_hv_pmos w=40u l=0.4u  ng=8   $ twi
 XMsense5n    SENSE  RNG    TOP5K  VSS    sg13_hv_nmos w=2u  l=0.45u        $ no DC current, 330 MHz worst pole into 0.15 pF
 XMsense5p    SENSE  RNGB   TOP5K  VDDA   sg13_hv_pmos w=4u  l=0.4u         $ twice the NMOS
 
-* ---------------------------------------------------------------- wire estimates
-* Estimated wire loads, removed once the cell is drawn
-XCwZ         Z      VSS    cparasitic c=20f
-XCwTOP50K    TOP50K VSS    cparasitic c=10f
-XCwTOP5K     TOP5K  VSS    cparasitic c=10f
-XCwSENSE     SENSE  VSS    cparasitic c=30f
-XCwVMID      VMID   VSS    cparasitic c=20f
-XCwRNG       RNG    VSS    cparasitic c=20f
-XCwRNGB      RNGB   VSS    cparasitic c=20f
-
 .ends rastia_range
