@@ -1,6 +1,9 @@
 * RASTIA output buffer loop gain, Tian probe between X and XF
 .param rng=0 iin=0 csrc=10p idark=1
 
+.include $ROOT/circuits/rastia_ls.spice
+.include $ROOT/circuits/rastia_bias.spice
+
 * ---------------------------------------------------------------- circuit
 * The buffer is driven from a source of the range node's impedance, with its
 * own bias cell and level shifter, and the probe between X and XF.

@@ -27,8 +27,8 @@ XMTRC    G      VBPC   FR     VDDA   sg13_hv_pmos w=60u  l=1u   ng=6   $ cascode
 * ---------------------------------------------------------------- NMOS cascode mirror
 * The mirror runs at about 0.6 V overdrive. The long narrow devices keep its
 * offset share under 1 mV and its pole near 70 MHz.
-XMBL     BL     D      VSS    VSS    sg13_hv_nmos w=3.6u l=5u          $ high overdrive for matching and speed
-XMBR     BR     D      VSS    VSS    sg13_hv_nmos w=3.6u l=5u          $ matches XMBL
+XMBL     BL     D      VSS    VSS    sg13_hv_nmos w=3.6u l=5u   ng=2   $ high overdrive for matching and speed
+XMBR     BR     D      VSS    VSS    sg13_hv_nmos w=3.6u l=5u   ng=2   $ matches XMBL
 XMBLC    D      VCN    BL     VSS    sg13_hv_nmos w=16u  l=1u   ng=2   $ cascode, low Vgs
 XMBRC    G      VCN    BR     VSS    sg13_hv_nmos w=16u  l=1u   ng=2   $ cascode
 
@@ -62,23 +62,4 @@ XMBLU    BL     EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=2u          $ small, 
 XMBRU    BR     EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=2u          $ matches XMBLU
 XMPOU    PO     EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=2u          $ small, only holds the node
 
-* ---------------------------------------------------------------- wire estimates
-* Estimated wire loads, removed once the cell is drawn
-XCwX     X      VSS    cparasitic c=60f
-XCwXF    XF     VSS    cparasitic c=20f
-XCwY     Y      VSS    cparasitic c=30f
-XCwG     G      VSS    cparasitic c=20f
-XCwGZ    GZ     VSS    cparasitic c=10f
-XCwPO    PO     VSS    cparasitic c=15f
-XCwNO    NO     VSS    cparasitic c=15f
-XCwFL    FL     VSS    cparasitic c=15f
-XCwFR    FR     VSS    cparasitic c=15f
-XCwBL    BL     VSS    cparasitic c=15f
-XCwBR    BR     VSS    cparasitic c=15f
-XCwNS    NS     VSS    cparasitic c=15f
-XCwPS    PS     VSS    cparasitic c=15f
-XCwD     D      VSS    cparasitic c=15f
-XCwVCN   VCN    VSS    cparasitic c=15f
-XCwVBP   VBP    VSS    cparasitic c=30f
-XCwVBN   VBN    VSS    cparasitic c=30f
 .ends rastia_buf
