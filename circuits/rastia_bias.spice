@@ -51,22 +51,4 @@ XMoffpc     VBPC    EN      VDDA    VDDA  sg13_hv_pmos w=2u    l=0.4u  ng=1   $ 
 XMoffsns    sense   ENB     VSS     VSS   sg13_hv_nmos w=1u    l=0.45u ng=1   $ arms the VBP boost
 XMoffnsns   nsense  EN      VDDA    VDDA  sg13_hv_pmos w=1u    l=0.4u  ng=1   $ arms the VBN boost
 
-* --------------------------------------------------------------- wire estimates
-* Estimated wire loads, removed once the cell is drawn
-XCw_vbp     VBP     VSS     cparasitic c=50f
-XCw_vbph    VBPH    VSS     cparasitic c=50f
-XCw_vbpc    VBPC    VSS     cparasitic c=50f
-XCw_vbn     VBN     VSS     cparasitic c=50f
-XCw_vbnc    VBNC    VSS     cparasitic c=50f
-XCw_ibias   IBIAS   VSS     cparasitic c=30f
-XCw_nref    nref    VSS     cparasitic c=10f
-XCw_nsink   nsink   VSS     cparasitic c=10f
-XCw_pref    pref    VSS     cparasitic c=10f
-XCw_sense   sense   VSS     cparasitic c=10f
-XCw_boost   boost   VSS     cparasitic c=10f
-XCw_boostc  boostc  VSS     cparasitic c=10f
-XCw_nsense  nsense  VSS     cparasitic c=10f
-XCw_nboost  nboost  VSS     cparasitic c=10f
-XCw_nboostc nboostc VSS     cparasitic c=10f
-
 .ends rastia_bias
