@@ -1,5 +1,7 @@
 * RASTIA wake-up from EN with the input held through power-down
-.param rng=0 iin=-10u csrc=10p idark=1
+* The input iin is given once, by the run: the wakeup row sweeps it, and the
+* model bench sets it for its own runs.
+.param rng=0 csrc=10p idark=1
 .param t_enable=2u
 .csparam t_enable={t_enable}
 .include $ROOT/benches/fixture.inc

@@ -18,6 +18,23 @@ XCCII    VDDA   VSS    VMID   IIN    XS     z      en_hv   enb_hv rng_hv rngb_hv
 XRANGE   VDDA   VSS    VMID   z      sense  rng_hv rngb_hv                                 rastia_range
 XBUF     VDDA   VSS    sense  VOUT   XF     en_hv  enb_hv  vbp  vbpc vbn  vbnc             rastia_buf
 
+* ---------------------------------------------------------------- wire estimates
+* Estimated loads of the routes between the cells, removed once the top
+* cell is drawn. A route is taken as 300 to 500 um of Metal4 or Metal5 at
+* about 0.1 fF/um, and z and sense as short routes between neighbours.
+XCw_vbp     vbp     VSS    cparasitic c=50f
+XCw_vbph    vbph    VSS    cparasitic c=30f
+XCw_vbpc    vbpc    VSS    cparasitic c=50f
+XCw_vbn     vbn     VSS    cparasitic c=30f
+XCw_vbnc    vbnc    VSS    cparasitic c=30f
+XCw_en      en_hv   VSS    cparasitic c=50f
+XCw_enb     enb_hv  VSS    cparasitic c=50f
+XCw_rng     rng_hv  VSS    cparasitic c=50f
+XCw_rngb    rngb_hv VSS    cparasitic c=50f
+XCw_z       z       VSS    cparasitic c=20f
+XCw_sense   sense   VSS    cparasitic c=20f
+XCw_vout    VOUT    VSS    cparasitic c=50f
+
 .ends rastia_core
 
 * ---------------------------------------------------------------- top cell

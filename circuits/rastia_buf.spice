@@ -50,6 +50,13 @@ XMONS    NO     EN     VSS    VSS    sg13_hv_nmos w=40u  l=1u   ng=4   $ series 
 XRZ      G      GZ     VSS           rppd  w=1u l=36u                  $ about 9.5 kOhm, zero near the output pole
 XCC      GZ     X                    cap_cmim w=28u l=28u              $ 1.18 pF, bounded by the 15 uA slew current
 
+* G follows VDDA, so XCC draws a ripple current out of G that the pairs
+* must make up. FL follows VDDA too, and a copy of the branch from FL to
+* VSS draws the same current from the mirror's input, so the mirror sinks
+* that much less from G.
+XRR      FL     NRR    VSS           rppd  w=1u l=36u                  $ copy of XRZ
+XCR      NRR    VSS                  cap_cmim w=28u l=28u              $ copy of XCC
+
 * ---------------------------------------------------------------- power-down
 * In power-down every node but X is held at a rail. The fold nodes are
 * pulled low and the mirror drains high, and each pair's tail follows them

@@ -24,11 +24,19 @@ XRS3     S3     VDDA   VSS           rppd w=1u l=6u                    $ 1.6 kOh
 * M1's, and in weak inversion the lost DIBL costs a fifth of its current at
 * ss_cold, which leaves too little for the mirror at -FS unless it is sized
 * for it.
-XMA1H    DH     G      X      VSS    sg13_hv_nmos w=1200u l=1u ng=120  $ 7.5 times M1, 150 uA at tt
+XMA1H    DH     GH     X      VSS    sg13_hv_nmos w=1200u l=1u ng=120  $ 7.5 times M1, 150 uA at tt
 XMPH     DH     DH     SH     VDDA   sg13_hv_pmos w=460u l=2u  ng=46   $ diode, keeps DH low impedance
 XSWH     SH     RNGB   VDDA   VDDA   sg13_hv_pmos w=80u  l=0.5u ng=8   $ range switch, under 50 mV at 120 uA
 XMPZH    Z      DH     SHZ    VDDA   sg13_hv_pmos w=460u l=2u  ng=46   $ copy of MPH into Z
 XSWHZ    SHZ    RNGB   VDDA   VDDA   sg13_hv_pmos w=80u  l=0.5u ng=8   $ matches XSWH
+
+* In the low range MA1H's gate is grounded and DH parked at VDDA. A gate left
+* on G let DH float low, and MA1H then carried the ripple that DH's gates
+* pick up from VDDA into X.
+XTGGN    G      RNG    GH     VSS    sg13_hv_nmos w=4u   l=0.45u       $ gate switch
+XTGGP    G      RNGB   GH     VDDA   sg13_hv_pmos w=8u   l=0.4u        $ gate switch
+XOFFGH   GH     RNGB   VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ holds MA1H off in the low range
+XOFFDH   DH     RNG    VDDA   VDDA   sg13_hv_pmos w=1u   l=1u          $ parks DH at VDDA in the low range
 
 XPG      G      VBP    VDDA   VDDA   sg13_hv_pmos w=180u l=4u  ng=18   $ 21 uA at tt, no cascode for headroom
 XPA      A      VBP    VDDA   VDDA   sg13_hv_pmos w=180u l=4u  ng=18   $ 720 um2 for matching against XPZ
@@ -48,6 +56,20 @@ XRZ1     A      AC1    VSS           rppd w=1u l=23u                   $ 6 kOhm 
 XRZ2     AC1    AC     VSS           rppd w=1u l=11u b=3               $ 11 kOhm more in the low range
 XSWZ     AC     RNGB   AC1    VDDA   sg13_hv_pmos w=10u  l=0.5u        $ about 400 Ohm at the level of A
 XCC      AC     B                    cap_cmim w=42u l=42u              $ 2.6 pF, sets the loop gain at 100 kHz
+
+* B follows VDDA, so XCC drives a ripple current into A that the loop
+* conveys to Z in the low range. A copy of the branch from B into the
+* Z-side cascode source takes the same current out of Z. In the high range
+* MA1H carries X and the copy would add ripple, so it is grounded there.
+XRZ1R    NR     NR1    VSS           rppd w=1u l=23u                   $ copy of RZ1
+XRZ2R    NR1    NR2    VSS           rppd w=1u l=11u b=3               $ copy of RZ2
+XCR      NR     B                    cap_cmim w=41u l=41u              $ 2.5 pF, a little under XCC, set for the least ripple
+XSWR     NR2    RNGB   NZ     VSS    sg13_hv_nmos w=4u   l=0.45u       $ low range only, NZ sits near 0.4 V
+XOFFR    NR2    RNG    VSS    VSS    sg13_hv_nmos w=1u   l=0.45u       $ keeps B's load in the high range
+
+* The copy leaves a remainder at 1 MHz, where the X side still takes more
+* ripple than the Z side. XCV returns that much into NZ.
+XCV      NZ     VDDA                 cap_cmim w=11.6u l=11.6u          $ 0.2 pF, sized on the extracted cells for the least ripple at 1 MHz
 
 * ---------------------------------------------------------------- NMOS cascode mirror X to Z
 * The matched pair runs in strong inversion for the low range's offset, and
@@ -79,9 +101,12 @@ XMSM     SS     SS     VSS    VSS    sg13_hv_nmos w=40u  l=1u  ng=4    $ wide, V
 
 * ---------------------------------------------------------------- Z source
 * Every DC current into X returns through Z, so the Z source equals MA1's
-* current. MPZH adds MA1H's current in the high range.
+* current. MPZH adds MA1H's current in the high range. At ss_cold A sits
+* 0.27 V under VDDA and XPA works near triode, where its current follows
+* VDDA. The cascode's gate is on Y and its Vsg is close to M1's Vgs, so PZ
+* rests near A and XPZ follows VDDA as XPA does.
 XPZ      PZ     VBP    VDDA   VDDA   sg13_hv_pmos w=180u l=4u  ng=18   $ matches XPA
-XPZC     Z      VBPC   PZ     VDDA   sg13_hv_pmos w=60u  l=1u  ng=6    $ cascode
+XPZC     Z      Y      PZ     VDDA   sg13_hv_pmos w=20u  l=1u  ng=2    $ cascode, its Vsg puts PZ near A
 
 * ---------------------------------------------------------------- power-down
 * X is clamped to Y, so the photodiode current flows into VMID and its

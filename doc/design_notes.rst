@@ -355,3 +355,70 @@ X impedance. The failures below were met on the way.
 8.2 Core too small for the power ring
   A core of 100 um snapped inward to the rows below 100 um, which the platform's power
   ring does not accept. The core is 105 um and snaps to 104.6 um by 102.1 um.
+
+9 Supply rejection
+==================
+
+A ripple on VDDA with EN high and zero input reached VOUT at -16.2 dB at 100 kHz and
++3.0 dB at 1 MHz in the 50 kOhm range at tt, and at -12.1 dB and +6.5 dB at ss_cold, while
+the 5 kOhm range stayed below -45 dB at 100 kHz. Fed one cell at a time, the bias cell's
+supply and the conveyor's each gave a gain near one at 1 MHz, and they cancelled only at
+low frequency, where VBP follows VDDA. The bias lines were found to follow VDDA well (VBP
+within -42 dB of VDDA at 1 MHz at tt), so the ripple came in through nodes of the conveyor
+and the buffer. Each step below was run with the psrr bench through `signoff sim` at tt,
+ss_cold and ff_hot, on the schematics (`--schematic`) for 9.1 to 9.4 and on the five
+extracted cells for 9.5 and 9.6. The figures are those of the 50 kOhm range, given as
+1 kHz, 100 kHz and 1 MHz in dB.
+
+9.1 MA1H left on in the low range
+  MA1H's gate stayed on G in the low range, while its drain DH floated low with the gates of
+  MPH and MPZH on it. Their channels and wells couple VDDA onto DH, and MA1H carried that
+  current into X as if it were light. MA1H's gate is now switched from G and grounded in
+  the low range, and DH is parked at VDDA. The range read -44.9, -22.8 and -3.7 at tt and
+  -31.7, -18.1 and +0.2 at ss_cold.
+
+9.2 Miller capacitor referred to VDDA
+  B follows VDDA, because MA3's source does, so the Miller branch XCC with RZ1 and RZ2
+  drives a ripple current into A, and in the low range the loop conveys it to Z like an
+  input current. A copy of the branch from B into NZ, the source of the Z-side cascode,
+  takes the same current out of Z without loading the range node. A copy left on in the
+  high range, where MA1H carries X, raised that range from -35.6 to -21.0 dB at 1 MHz at
+  tt, so it is grounded there. The range read -45.0, -37.8 and -20.8 at tt, -31.7, -31.1
+  and -24.0 at ss_cold, and -55.3, -39.5 and -21.1 at ff_hot.
+
+9.3 Cascode on XPA
+  At ss_cold G and A sit at 2.73 V under a 3.0 V supply, so XPA and XPG have 0.27 V across
+  them and work near triode, where their current follows VDDA (0.40 uA/V through XPA
+  against 0.02 uA/V through the cascoded XPZ). A cascode on XPA, biased from VBPC like the
+  Z side's, gave -77.0 dB at 1 kHz at tt but left ss_cold at -31.1 dB, since the stack has
+  no room there, and it cost 1 MHz margin (-19.9 dB at tt, -16.8 dB at ss_cold). It was
+  removed.
+
+9.4 Buffer's Miller capacitor
+  The buffer's output gate G follows VDDA, so its Miller capacitor draws a ripple current
+  from G that the input pairs must make up, about -44 dB at 100 kHz in the buffer alone
+  with a 50 kOhm source. FL follows VDDA too, and a copy of the Miller branch from FL to
+  VSS draws the same current from the mirror's input, so the mirror sinks that much less
+  from G. The range read -45.0, -43.9 and -19.9 at tt and -55.2, -49.0 and -22.1 at
+  ff_hot. The buffer's phase margin became 54.2 deg at ff_hot and the 5 kOhm bandwidth
+  13.8 MHz at ss_cold (from 15.5 MHz). In the 5 kOhm range the conveyor's own ripple,
+  which the buffer's had partly cancelled, now shows at about -25 dB at 1 MHz.
+
+9.5 Remainder at 1 MHz on the drawn cells
+  On the extracted cells the 1 MHz figure fell to -19.2 dB at tt and -18.2 dB at ss_cold.
+  Copies of XCC between 39 and 44 um a side all read worse, because the X side's remainder
+  at 1 MHz no longer has the copy's phase. A 0.2 pF capacitor from VDDA into NZ returns
+  it, and the 1 MHz figure became -23.4 dB at tt, -29.6 dB at ss_cold and -24.2 dB at
+  ff_hot. The copy of XCC stays at 41 um a side (2.5 pF), the best of the sizes tried.
+
+9.6 Z-side source against the X side at ss_cold
+  With the sources balanced at high frequency, ss_cold still read -31.7 dB at 1 kHz and
+  -31.8 dB at 100 kHz, set by XPA near triode against the saturated XPZ (9.3). The Z-side
+  cascode's gate was moved from VBPC to Y and narrowed to 20 um, so that its Vsg is close
+  to M1's Vgs and PZ rests 20 mV above A at ss_cold. XPZ then follows VDDA as XPA does.
+  The range read -69.5, -43.6 and -23.3 at tt, -45.7, -40.2 and -26.7 at ss_cold, and
+  -68.9, -46.7 and -24.2 at ff_hot, which meets every psrr row. The width was chosen in a
+  deck of the whole circuit on the schematics at ss_cold. A 10 um cascode put PZ too high
+  and XPZ deep into triode (-23.3 dB at 1 kHz), 10 um at 2 um length read +7.8 dB, and 16
+  to 40 um read -77 to -39 dB at 1 kHz and -39 to -36 dB at 100 kHz. 20 um was kept for its
+  distance from the 10 um edge.

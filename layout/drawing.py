@@ -41,6 +41,24 @@ def finish(path):
     print(f"{path}: {box.width():.1f} x {box.height():.1f} um")
 
 
+# ---------------------------------------------------------------- tables
+def read_table(text):
+    """Rows of a whitespace table by their first column, as dicts by header."""
+    header, *rows = (line.split() for line in text.strip().splitlines())
+    return {row[0]: dict(zip(header, row)) for row in rows}
+
+
+def check_fingers(units, devices):
+    """Stop unless the units place exactly each device's fingers."""
+    placed = {}
+    for unit in units:
+        if hasattr(unit, "fingers") and not unit.dummy:
+            placed[unit.device] = placed.get(unit.device, 0) + unit.fingers
+    for name, spec in devices.items():
+        if placed.get(name, 0) != int(spec["ng"]):
+            raise SystemExit(f"{name}: {placed.get(name, 0)} fingers placed, {spec['ng']} in the table")
+
+
 # ---------------------------------------------------------------- shapes
 def rect(layer, x1, y1, x2, y2):
     top.shapes(LAYER[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -60,6 +78,15 @@ def stack(x, y, lower, upper, pad=0.4):
             rect(METAL[index], x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
 
 
+def drop(column, row, top, levels=()):
+    """Metal3 from a Metal4 track row [y, width, xs] up to `top`, with vias to the strips at `levels`."""
+    rect("Metal3", column - 0.15, row[0] - 0.2, column + 0.15, top + 0.2)
+    cut("Metal3", column, row[0])
+    for level in levels:
+        cut("Metal2", column, level)
+    row[2].append(column)
+
+
 def label(net, x, y, metal="Metal5"):
     top.shapes(LAYER[metal + ".text"]).insert(db.DText(net, db.DTrans(x, y)))
 
@@ -70,6 +97,14 @@ def place(cell_name, params, x, y):
     cell = layout.create_cell(cell_name, "SG13_dev", {key: str(value) for key, value in params.items()})
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
     return cell
+
+
+def draw_tie(kind, right, y, rail):
+    """A tie strip under a band from x = 0 to `right`, joined to the rail row at both ends."""
+    place("ptap1" if kind == "nmosHV" else "ntap1", {"w": um(right + 5.0), "l": "1u"}, -2.5, y)
+    for column in (-1.5, right + 1.5):
+        stack(column, y + 0.5, "Metal1", "Metal3")
+        drop(column, rail, y + 0.5)
 
 
 def boxes(cell, layer):

@@ -11,7 +11,7 @@ import klayout.db as db
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import drawing  # noqa: E402
-from drawing import begin, boxes, cut, draw_mos, finish, label, place, rect, stack, um  # noqa: E402
+from drawing import begin, boxes, cut, draw_mos, draw_tie, drop, finish, label, place, read_table, rect, um  # noqa: E402
 
 # ---------------------------------------------------------------- devices
 # Sizes and nets as in circuits/rastia_bias.spice
@@ -81,11 +81,6 @@ RAIL_WIDTH   = 1.0    # supply tracks
 RAIL_SPINE   = 1.6    # supply spines
 NARROW       = 1.0    # fingers below this get their strips above the active
 PASSIVE_GAP  = 1.2    # from the well's or tie's end to a resistor
-
-
-def read_table(text):
-    header, *rows = (line.split() for line in text.strip().splitlines())
-    return {row[0]: dict(zip(header, row)) for row in rows}
 
 
 DEVICES = read_table(DEVICES_TABLE)
@@ -194,23 +189,6 @@ def check_placed(bands):
 # nets. Metal3 drops join the Metal2 strips of a unit to its tracks, and
 # Metal5 spines join a net's tracks across the bands.
 channels = {}        # net -> [[y, width, xs], ...]
-
-
-def drop(column, row, top, levels=()):
-    """Metal3 from a track row up to `top`, with vias to the strips at `levels`."""
-    rect("Metal3", column - 0.15, row[0] - 0.2, column + 0.15, top + 0.2)
-    cut("Metal3", column, row[0])
-    for level in levels:
-        cut("Metal2", column, level)
-    row[2].append(column)
-
-
-def draw_tie(kind, right, y, rail):
-    """A tie strip under a band's devices, joined to the rail row at both ends."""
-    place("ptap1" if kind == "nmosHV" else "ntap1", {"w": um(right + 5.0), "l": "1u"}, -2.5, y)
-    for column in (-1.5, right + 1.5):
-        stack(column, y + 0.5, "Metal1", "Metal3")
-        drop(column, rail, y + 0.5)
 
 
 def draw_band(kind, units, base):

@@ -8,7 +8,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from drawing import begin, cut, draw_capacitor, draw_mos, draw_resistor, finish, label, place, rect, stack, um  # noqa: E402
+from drawing import (begin, check_fingers, cut, draw_capacitor, draw_mos, draw_resistor, draw_tie,  # noqa: E402
+                     drop, finish, label, read_table, rect)
 
 # ---------------------------------------------------------------- devices
 # Sizes and nets as in circuits/rastia_buf.spice
@@ -47,6 +48,8 @@ name    kind     w      l     b    plus   minus
 XRCB    rhigh    1      24    0    VCN    D
 XRZ     rppd     1      36    0    G      GZ
 XCC     cmim     28     28    0    GZ     X
+XRR     rppd     1      36    0    FL     NRR
+XCR     cmim     28     28    0    NRR    VSS
 """
 
 PORTS = "VDDA VSS Y X XF EN ENB VBP VBPC VBN VBNC".split()
@@ -65,7 +68,7 @@ BANDS = [
     ("pmosHV", "-XMPY XMPY*2 XMPF*2 XMPF*2 XMPY*2 -XMPY  XMPT*2  XMGU XMBLU XMBRU XMPOU"),
     ("pmosHV", "-XMTL XMTL*3 XMTR*3 XMTR*3 XMTL*3 -XMTL"),
     ("pmosHV", "-XMTLC XMTLC*3 XMTRC*3 XMTRC*3 XMTLC*3 -XMTLC  XMOS*4  XMOP*20"),
-    (None,     "XRCB XRZ XCC"),
+    (None,     "XRCB XRZ XRR XCC XCR"),
 ]
 
 # ---------------------------------------------------------------- drawing rules
@@ -77,11 +80,6 @@ TRACK_WIDTH = 0.38
 SPINE_WIDTH = 0.6
 WIDE_TRACK = {"VSS": 1.0, "VDDA": 1.0}
 WIDE_SPINE = {"VSS": 1.6, "VDDA": 1.6}
-
-
-def read_table(text):
-    lines = [line.split() for line in text.strip().splitlines()]
-    return {words[0]: dict(zip(lines[0], words)) for words in lines[1:]}
 
 
 DEVICES = read_table(DEVICES_TABLE)
@@ -124,17 +122,6 @@ def parse(words):
         name, _, fingers = word.lstrip("-").partition("*")
         units.append(Mos(name, int(fingers or 1), word.startswith("-")))
     return units
-
-
-def check_fingers(bands):
-    placed = {}
-    for _, units in bands:
-        for unit in units:
-            if isinstance(unit, Mos) and not unit.dummy:
-                placed[unit.device] = placed.get(unit.device, 0) + unit.fingers
-    for name, spec in DEVICES.items():
-        if placed.get(name, 0) != int(spec["ng"]):
-            raise SystemExit(f"{name}: {placed.get(name, 0)} fingers placed, {spec['ng']} in the table")
 
 
 # ---------------------------------------------------------------- bands
@@ -182,24 +169,14 @@ def draw_band(kind, units, base):
     right = x - GAP
 
     for column, net, levels in drops:
-        bottom = track[net][0]
-        rect("Metal3", column - 0.15, bottom - 0.2, column + 0.15, max(levels) + 0.2)
-        for level in levels:
-            cut("Metal2", column, level)
-        cut("Metal3", column, bottom)
-        track[net][2].append(column)
+        drop(column, track[net], max(levels), levels)
 
     # ties, joined to the supply track at both ends
     tallest = max(unit.height for unit in units)
     if kind:
         supply = SUPPLY[kind]
         tie = channel_top + 0.6
-        place("ptap1" if kind == "nmosHV" else "ntap1", {"w": um(right + 5.0), "l": "1u"}, -2.5, tie)
-        for column in (-1.5, right + 1.5):
-            stack(column, tie + 0.5, "Metal1", "Metal3")
-            rect("Metal3", column - 0.15, track[supply][0] - 0.2, column + 0.15, tie + 0.7)
-            cut("Metal3", column, track[supply][0])
-            track[supply][2].append(column)
+        draw_tie(kind, right, tie, track[supply])
         rect("ThickGateOx", -0.8, active - 1.0, right + 0.8, active + tallest + 0.7)
         if kind == "pmosHV":
             rect("NWell", -3.5, tie - 0.8, right + 3.5, active + tallest + 1.0)
@@ -253,7 +230,7 @@ def draw_tracks():
 # ---------------------------------------------------------------- build
 top = begin("rastia_buf")
 bands = [(kind, parse(words)) for kind, words in BANDS]
-check_fingers(bands)
+check_fingers((unit for _, units in bands for unit in units), DEVICES)
 
 base = 0.0
 for kind, units in bands:

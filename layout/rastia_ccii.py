@@ -8,7 +8,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from drawing import begin, cut, draw_capacitor, draw_mos, draw_resistor, finish, label, place, rect, stack, um  # noqa: E402
+from drawing import (begin, check_fingers, cut, draw_capacitor, draw_mos, draw_resistor, draw_tie,  # noqa: E402
+                     drop, finish, label, read_table, rect)
 
 # ---------------------------------------------------------------- devices
 # Sizes and nets as in circuits/rastia_ccii.spice. A resize is an edit here,
@@ -19,7 +20,7 @@ XM1     nmosHV   160    1     16   G      G      Y
 XMA1    nmosHV   160    1     16   A      G      XS
 XMA2    nmosHV   160    1     16   B      A      Y
 XMA3    pmosHV   160    0.5   16   M      B      S3
-XMA1H   nmosHV   1200   1     120  DH     G      X
+XMA1H   nmosHV   1200   1     120  DH     GH     X
 XMPH    pmosHV   460    2     46   DH     DH     SH
 XSWH    pmosHV   80     0.5   8    SH     RNGB   VDDA
 XMPZH   pmosHV   460    2     46   Z      DH     SHZ
@@ -44,7 +45,7 @@ XPSH    pmosHV   160    2     16   VCN    VBPH   VDDA
 XMSC    nmosHV   24     0.5   3    VCN    VCN    SS
 XMSM    nmosHV   40     1     4    SS     SS     VSS
 XPZ     pmosHV   180    4     18   PZ     VBP    VDDA
-XPZC    pmosHV   60     1     6    Z      VBPC   PZ
+XPZC    pmosHV   20     1     2    Z      Y      PZ
 XCLN    nmosHV   4      0.5   1    X      ENB    Y
 XCLP    pmosHV   8      0.5   1    X      EN     Y
 XOFFG   nmosHV   1      1     1    G      ENB    Y
@@ -53,6 +54,12 @@ XOFFB   pmosHV   1      1     1    B      EN     VDDA
 XOFFM   nmosHV   1      1     1    M      ENB    VSS
 XOFFC   nmosHV   1      1     1    VCN    ENB    VSS
 XOFFD   pmosHV   1      1     1    DH     EN     VDDA
+XTGGN   nmosHV   4      0.45  1    G      RNG    GH
+XTGGP   pmosHV   8      0.4   1    G      RNGB   GH
+XOFFGH  nmosHV   1      1     1    GH     RNGB   VSS
+XOFFDH  pmosHV   1      1     1    DH     RNG    VDDA
+XSWR    nmosHV   4      0.45  1    NR2    RNGB   NZ
+XOFFR   nmosHV   1      0.45  1    NR2    RNG    VSS
 """
 
 # name, kind, w, l, b, plus, minus
@@ -62,16 +69,15 @@ XRS3    rppd     1      6     0    S3     VDDA
 XRZ1    rppd     1      23    0    A      AC1
 XRZ2    rppd     1      11    3    AC1    AC
 XCC     cmim     42     42    0    AC     B
+XRZ1R   rppd     1      23    0    NR     NR1
+XRZ2R   rppd     1      11    3    NR1    NR2
+XCR     cmim     41     41    0    NR     B
+XCV     cmim     11.6   11.6  0    NZ     VDDA
 """
 
 PORTS = "VDDA VSS Y X XS Z EN ENB RNG RNGB VBP VBPH VBPC".split()
 SUPPLY = {"nmosHV": "VSS", "pmosHV": "VDDA"}
 OUTPUT = "build/gds/rastia_ccii.gds"
-
-
-def read_table(text):
-    lines = [line.split() for line in text.strip().splitlines()]
-    return {words[0]: dict(zip(lines[0], words)) for words in lines[1:]}
 
 
 DEVICES = read_table(DEVICES_TABLE)
@@ -177,10 +183,12 @@ def pmos_sources():
     BANDS["sources_1"] += ([dummy("XPA", 1)] + pattern("XPA XPZ", 9) + [dummy("XPA", 1)]
                            + pattern("XPG", 9) + pattern("XPB", 4) + pattern("XBCL", 1))
     BANDS["sources_2"] += ([dummy("XPA", 1)] + pattern("XPZ XPA", 9) + [dummy("XPA", 1)]
-                           + pattern("XPG", 9) + pattern("XPZC", 6))
+                           + pattern("XPG", 9) + pattern("XPZC", 2))
 
 
 def high_range():
+    BANDS["cascode"] += pattern("XTGGN XOFFGH", 1)
+    BANDS["switches"] += pattern("XTGGP XOFFDH", 1)
     BANDS["high_nmos_1"] += pattern("XMA1H " * 5, 12)
     BANDS["high_nmos_2"] += pattern("XMA1H " * 5, 12)
     BANDS["high_pmos_1"] += pattern("XMPH XMPZH", 23)
@@ -189,24 +197,15 @@ def high_range():
 
 
 def compensation():
+    # the copy of the branch sits beside the branch it matches
     BANDS["switches"] += pattern("XSWZ", 1)
-    BANDS["passives"] += [Passive("XRZ1"), Passive("XRZ2"), Passive("XCC")]
+    BANDS["cascode"] += pattern("XSWR XOFFR", 1)
+    BANDS["passives"] += [Passive(name) for name in "XRZ1 XRZ2 XRZ2R XRZ1R XCC XCR XCV".split()]
 
 
 def power_down():
     BANDS["cascode"] += pattern("XCLN XOFFG XOFFA XOFFM XOFFC", 1)
     BANDS["switches"] += pattern("XCLP XOFFB XOFFD", 1)
-
-
-def check_fingers():
-    placed = {}
-    for units in BANDS.values():
-        for unit in units:
-            if not unit.dummy and isinstance(unit, Unit):
-                placed[unit.device] = placed.get(unit.device, 0) + unit.fingers
-    for name, spec in DEVICES.items():
-        if placed.get(name, 0) != int(spec["ng"]):
-            raise SystemExit(f"{name}: {placed.get(name, 0)} fingers placed, {spec['ng']} in the table")
 
 
 # ---------------------------------------------------------------- bands
@@ -258,24 +257,13 @@ def draw_band(name, base):
 
     # drops from the strips to the tracks
     for column, net, levels in drops:
-        bottom = track[net][0]
-        rect("Metal3", column - 0.15, bottom - 0.2, column + 0.15, max(levels) + 0.2)
-        for level in levels:
-            cut("Metal2", column, level)
-        cut("Metal3", column, bottom)
-        track[net][2].append(column)
+        drop(column, track[net], max(levels), levels)
 
     # substrate ties or well ties, joined to the supply track at both ends
     if kind:
         supply = SUPPLY[kind]
         tie = channel_top + 0.6
-        tap = "ptap1" if kind == "nmosHV" else "ntap1"
-        place(tap, {"w": um(right + 5.0), "l": "1u"}, -2.5, tie)
-        for column in (-1.5, right + 1.5):
-            stack(column, tie + 0.5, "Metal1", "Metal3")
-            rect("Metal3", column - 0.15, track[supply][0] - 0.2, column + 0.15, tie + 0.7)
-            cut("Metal3", column, track[supply][0])
-            track[supply][2].append(column)
+        draw_tie(kind, right, tie, track[supply])
         rect("ThickGateOx", -0.8, active - 1.0, right + 0.8, active + tallest + 0.7)
         if kind == "pmosHV":
             rect("NWell", -3.5, tie - 0.8, right + 3.5, active + tallest + 1.0)
@@ -348,7 +336,7 @@ pmos_sources()
 high_range()
 compensation()
 power_down()
-check_fingers()
+check_fingers((unit for units in BANDS.values() for unit in units), DEVICES)
 
 base = 0.0
 for band in BANDS:

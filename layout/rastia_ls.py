@@ -8,7 +8,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from drawing import begin, boxes, cut, finish, label, place, rect, um  # noqa: E402
+from drawing import begin, boxes, cut, finish, label, place, read_table, rect, um  # noqa: E402
 
 # ---------------------------------------------------------------- devices
 # Sizes and nets as in circuits/rastia_ls.spice, one finger each.
@@ -32,11 +32,6 @@ XMybn    nmosHV  2     0.45  YB      q2    VSS
 
 RAILS = {"VSS", "VDDA", "VDDD"}
 OUTPUT = "build/gds/rastia_ls.gds"
-
-
-def read_table(text):
-    lines = [line.split() for line in text.strip().splitlines()]
-    return {words[0]: dict(zip(lines[0], words)) for words in lines[1:]}
 
 
 DEVICES = read_table(DEVICES_TABLE)

@@ -9,7 +9,7 @@ from types import SimpleNamespace
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from drawing import begin, boxes, cut, draw_mos, finish, label, place, rect, stack, um  # noqa: E402
+from drawing import begin, boxes, cut, draw_mos, finish, label, place, read_table, rect, stack, um  # noqa: E402
 
 # ---------------------------------------------------------------- devices
 # Sizes and nets as in circuits/rastia_range.spice
@@ -39,11 +39,6 @@ RANGES = [
 
 TRACK_NETS = ["RNGB", "RNG", "Z", "SENSE"]
 OUTPUT = "build/gds/rastia_range.gds"
-
-
-def read_table(text):
-    lines = [line.split() for line in text.strip().splitlines()]
-    return {words[0]: dict(zip(lines[0], words)) for words in lines[1:]}
 
 
 DEVICES = read_table(DEVICES_TABLE)
