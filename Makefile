@@ -92,13 +92,19 @@ pending:
 	@cat signoff/pending
 
 # ---------------------------------------------------------------- crossings
-# Outside sign-off: the benches at the crossed corners, and the limit cases
-# at the locked ones. Every run is printed, misses too, into build/crossings.
+# Outside sign-off: the benches and each drawn cell's row at the crossed
+# corners, and the limit cases at the locked ones too. Every run is printed,
+# misses too, into build/crossings.
 crossings: $(GDS)
 	@mkdir -p build/crossings; status=0; \
-	signoff sim $(CROSSINGS) dc ac zin loop bufloop wake startup idd pd noise \
+	signoff sim $(CROSSINGS) dc ac zin loop bufloop wake startup idd pd noise psrr \
 	    --corner $(CROSS_AT) --samples 0 --out build/crossings/benches \
 	    > build/crossings/benches.log 2>&1 || status=1; \
+	for cell in $(CELLS); do \
+	    bench=$$(sed -n 's/^name = "\(.*\)"/\1/p' crossings/$${cell}_crossings.toml); \
+	    signoff sim crossings/$${cell}_crossings.toml $$bench --corner $(CROSS_AT) \
+	        --out build/crossings/$$cell > build/crossings/$$cell.log 2>&1 || status=1; \
+	done; \
 	signoff sim $(CROSSINGS) overload --corner $(LOCKED_AT),$(CROSS_AT) --at rng=0,1 \
 	    --out build/crossings/overload > build/crossings/overload.log 2>&1 || status=1; \
 	signoff sim $(CROSSINGS) range_change --corner $(LOCKED_AT),$(CROSS_AT) \

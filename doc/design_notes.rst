@@ -271,8 +271,8 @@ X impedance. The failures below were met on the way.
   fault as an error rather than a catch. The patch was written again against the new file,
   and the inl row catches it.
 
-6 Layout of the conveyor
-========================
+6 Layout
+========
 
 6.1 Odd finger counts in common centroid
   MN4 and MN5 have three fingers each, which one row can not hold in common centroid.
@@ -281,12 +281,55 @@ X impedance. The failures below were met on the way.
 
 6.2 Unused port
   RNG is a port of the conveyor that no device uses, and LVS stopped because the port had
-  no label on a drawn shape. It is now a labelled Metal5 stub.
+  no label on a drawn shape. It is now a labelled Metal5 stub. RNG has since gained
+  devices, and VBPC became such a port when the Z-side cascode moved to Y (9.6).
 
 6.3 Layout fault
   Exchanging the drains of MN4 and MN5 can not be caught, since the two devices are
   identical and LVS sees the same circuit. The planted fault exchanges the drains of MD
   and MN4 instead, which LVS reports as a size mismatch.
+
+6.4 Wire estimates in a drawn cell
+  LVS refused the schematics of the drawn cells while they still held their estimated
+  wire loads, because the kit's cparasitic is an ideal element. Each drawn cell's
+  estimates were removed, and rastia_core carries estimated loads on the routes between
+  the cells until the top cell is drawn.
+
+6.5 Level shifter via pads
+  The Via1 pad over a 0.16 um lv drain column came to 0.084 um2, under the 0.09 um2 of
+  M1.d, and the two gate stubs of a driver pair sat 0.05 um apart, so their Via2 cuts
+  overlapped (V2.a). The drain pads are 0.36 um wide, and both gates of a pair drop on one
+  stub.
+
+6.6 Range resistor dummies
+  Dummy strips at the PCell's own 0.18 um spacing, and a dummy shorter than its neighbour,
+  left the resistor's SalBlock over or beside the dummy's contact poly (Sal.e, Rhi.a, Rhi.d,
+  Rhi.f, Rppd.a, Rppd.c, Rppd.e). The rhigh PCell with b=3 also ends its right contact
+  poly 20 nm low (Sal.d). The dummies sit 0.3 um away, are longer than the neighbour's
+  SalBlock and start where the neighbour's contact poly ends. The range network's ntap
+  moved 0.4 um away from the thick-oxide marker (TGO.b), and each gate's footprint grew
+  by 0.4 um for pSD.b.
+
+6.7 Narrow fingers
+  drawing.draw_mos sizes its strips as half the finger width less 0.2 um, which leaves no
+  room for a via on fingers under about 0.8 um (the level shifter's lv devices and the
+  bias cell's XMboostlc). Those cells draw such devices with their columns run past the
+  active to strips outside it.
+
+6.8 Bias cell height
+  The two rhigh resistors upright made the bias cell 140 um tall, mostly empty. They are
+  turned a quarter and placed beyond the ties of two small-device bands, which gives
+  48.1 by 117.7 um.
+
+6.9 Buffer pairs with odd and single fingers
+  The NMOS pair has three fingers a side, which no single row centres, so it is ABA over
+  BAB in two bands. The mirror pair had one finger each and became two fingers of 1.8 um
+  at the same total width.
+
+6.10 Operating point of the level shifter bench
+  With EN low the buffer leaves VOUT floating on its 5 pF, and the delay bench's operating
+  point fell back to a transient one. A 100 MOhm resistor from VOUT to VMID gives it a DC
+  path and moved the delay by 0.01 ns.
 
 7 Error and noise model
 =======================

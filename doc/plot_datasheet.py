@@ -156,6 +156,15 @@ def load_noise(spec, corners):
     return data
 
 
+def load_psrr(spec, corners):
+    data = {}
+    for corner in corners:
+        for range_key in model.RANGES:
+            path = os.path.join(bench_folder(spec, "psrr", f"{corner}_rng_{range_key}"), "psrr.txt")
+            data[corner, range_key] = read_sweep(path)
+    return data
+
+
 def supply_current_curve(i_active, i_power_down, rates, t_on):
     """Average supply current at each sample rate, EN high for t_on every sample."""
     return np.array([model.average_current(i_active, i_power_down, rate, t_on) for rate in rates])
@@ -301,6 +310,20 @@ def draw_noise(data, corners):
     return figure
 
 
+def draw_psrr(data, corners):
+    figure, axes = new_figure()
+    for corner in corners:
+        for range_key in model.RANGES:
+            frequency, gain = data[corner, range_key]
+            axes.semilogx(frequency, 20 * np.log10(gain), color=colour(corners, corner),
+                          linestyle=RANGE_STYLES[range_key])
+    axes.legend(handles=legend_handles(corners, range_styles(model.RANGES)), loc="upper left")
+    axes.set_xlabel("Frequency (Hz)")
+    axes.set_ylabel("VOUT / VDDA (dB)")
+    axes.set_title("Supply rejection, EN high, zero input")
+    return figure
+
+
 def draw_current(data, corners):
     figure, axes = new_figure()
     for corner in corners:
@@ -322,6 +345,7 @@ PLOTS = {
     "datasheet_wake.png":    (load_wake,    draw_wake),
     "datasheet_noise.png":   (load_noise,   draw_noise),
     "datasheet_current.png": (load_current, draw_current),
+    "datasheet_psrr.png":    (load_psrr,    draw_psrr),
 }
 
 

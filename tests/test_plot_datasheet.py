@@ -63,6 +63,8 @@ def synthetic_run(folder, corner="tt"):
                     [frequency, 10 + frequency * 1e-4])
         write_table(os.path.join(spec, "model", corner, f"noise_{range_key}", "noise.txt"),
                     plot_datasheet.NOISE_COLUMNS, [frequency, 3e-12 * np.sqrt(1 + 1e4 / frequency)])
+        write_table(os.path.join(spec, "psrr", f"{corner}_rng_{range_key}", "psrr.txt"), plot_datasheet.SWEEP_COLUMNS,
+                    [frequency, 1e-3 * np.sqrt(1 + (frequency / 1e5) ** 2)])
 
     # wake-up records
     time = np.linspace(0, 10e-6, 501)
@@ -134,7 +136,7 @@ def test_supply_current_at_known_rates():
 
 # ---------------------------------------------------------------- whole script
 
-def test_six_plots_from_a_synthetic_run(tmp_path):
+def test_every_plot_from_a_synthetic_run(tmp_path):
     run = synthetic_run(str(tmp_path / "run"))
     out = tmp_path / "plots"
     result = subprocess.run([sys.executable, SCRIPT, run, "S0", "--corners", "tt", "--out", str(out)],
