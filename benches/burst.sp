@@ -52,7 +52,10 @@ AMONITOR [en_logic ready_logic done] [en_monitor ready_monitor done_monitor] mon
 .control
 set num_threads=1
 save vout vmid en_monitor ready_monitor done_monitor
-tran 2n 9u
+* The step is held to 1 ns. A longer step that ngspice rejected after the
+* controller had already run to a clock edge stopped Icarus with a time
+* reversal.
+tran 2n 9u 0 1n
 meas tran t_en_rise when v(en_monitor)=0.5 rise=1
 meas tran t_en_fall when v(en_monitor)=0.5 fall=1
 meas tran t_ready_rise when v(ready_monitor)=0.5 rise=1

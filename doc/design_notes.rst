@@ -271,6 +271,12 @@ X impedance. The failures below were met on the way.
   fault as an error rather than a catch. The patch was written again against the new file,
   and the inl row catches it.
 
+5.7 Time reversal in the co-simulation
+  With the drawn cells the burst bench stopped at ss_cold in the 5 kOhm range with
+  "time reversal in Icarus Shim VPI": ngspice rejected a step after the controller had
+  run to the clock edge at 2.075 us, as EN rose. The transient's step is now held to 1 ns,
+  and every corner runs.
+
 6 Layout
 ========
 

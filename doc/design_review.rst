@@ -145,7 +145,52 @@ sign-off of the whole circuit with the extracted conveyor, run X1 the crossings
        cell and the loop bench instantiate it
      - loop bench, run S2
 
-4 Smaller findings
+4 Review of the second and third landings
+=========================================
+
+The drawn conveyor, the corners and mismatch, the model, the controller and the datasheet
+were reviewed after run S3. The faults found, their fixes and what covers them are listed
+in the following table. Run S4 is the whole sign-off of all six configurations with every
+cell drawn, run X2 the crossings with the drawn cells (doc/crossings.rst), both named in the
+README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and result
+   * - F7
+     - VOUT over a ripple on VDDA, EN high, zero input: -16 dB at 100 kHz and +3 dB at
+       1 MHz at tt in the 50 kOhm range, -12 and +6 dB at ss_cold, -32 dB at 1 kHz at
+       ss_cold
+     - high
+     - MA1H parked in the low range, copies of the conveyor's and the buffer's Miller
+       branches where they cancel the ripple, a 0.2 pF return into NZ, and the Z-side
+       cascode's gate on Y so that XPZ and XPA see the same voltage at ss_cold (design
+       notes 9.1 to 9.6)
+     - psrr bench, both ranges, every corner, five extracted cells, run S4: -45.7 dB at
+       1 kHz and -40.2 dB at 100 kHz (ss_cold, 50 kOhm range), -23.3 dB at 1 MHz (tt,
+       50 kOhm range); rows psrr_1k, psrr_100k and psrr_1m met
+   * - F8
+     - The README marked whole-circuit figures "extracted" while `signoff run` printed
+       "met on the schematic"
+     - medium
+     - Every cell drawn, signed off on its own and listed with its layout in the whole
+       circuit; every figure labelled as `signoff run` prints it
+     - Run S4 prints plain "met" for every whole-circuit row, and the README and
+       datasheet carry that label
+   * - F9
+     - The wake decks set iin three times, and the last definition won
+     - low
+     - benches/wake.sp no longer sets iin. The wakeup row's sweep sets it in sign-off
+       runs, and the model bench sets it in its own
+     - wake bench and model bench, run S4
+
+5 Smaller findings
 ==================
 
 The wake-up items were budgeted at 2.4 us. The first landing measured 2.81 us at ss_cold
