@@ -3,7 +3,7 @@
 # ==============================================================================
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIG    := signoff/rastia.toml
-BENCHES   := dc ac zin loop bufloop wake startup idd pd offset noise burst model
+BENCHES   := dc ac zin loop bufloop wake startup idd pd offset noise psrr burst model
 PYTHON    ?= python3
 PDK_ROOT  ?= /opt/pdk
 KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r

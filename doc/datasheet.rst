@@ -28,11 +28,12 @@ The main features are the following:
 
 - two ranges selected by RANGE, 50 kOhm for +-10 uA and 5 kOhm for +-100 uA, with the
   conveyor bias scaled to about 15 uA and 130 uA
-- input impedance below 65 Ohm at 100 kHz, at every corner
-- -3 dB bandwidth of 1.78 MHz or more in the 50 kOhm range and 15.6 MHz or more in the
+- input impedance below 66 Ohm at 100 kHz, at every corner
+- -3 dB bandwidth of 3.2 MHz or more in the 50 kOhm range and 13.6 MHz or more in the
   5 kOhm range, with a 10 pF photodiode
-- nonlinearity below 0.06 %FS and untrimmed output offset sigma below 7 mV
-- wake-up to 1 %FS in 1.31 us or less from EN, and 9.1 nA or less in power-down
+- nonlinearity below 0.06 %FS and untrimmed output offset sigma below 7.2 mV
+- supply rejection of 40 dB or more up to 100 kHz and 23 dB or more at 1 MHz
+- wake-up to 1 %FS in 1.33 us or less from EN, and 6.8 nA or less in power-down
 - 720 uA active in the 5 kOhm range at 3.3 V, 27 C, and 381 uA in the 50 kOhm range
   (model), so 1.5 uA and 2.9 uA on average at 1 kHz in 4 us bursts
 - a synthesisable burst controller with a programmable wake-up count
@@ -100,11 +101,11 @@ simulated and worked.
 ==================================== ============================ ==========================
 Quantity                             Extreme simulated            Run
 ==================================== ============================ ==========================
-VDDA                                 3.6 V                        S3, X1
-VDDD                                 1.32 V                       S3, X1
-Temperature                          -40 C and 85 C               S3, X1
-Input current                        twice full scale, both signs X1 (overload limit case)
-Supply ramp with EN high             0 to VDDA in the startup row  S3
+VDDA                                 3.6 V                        S4, X2
+VDDD                                 1.32 V                       S4, X2
+Temperature                          -40 C and 85 C               S4, X2
+Input current                        twice full scale, both signs X2 (overload limit case)
+Supply ramp with EN high             0 to VDDA in the startup row  S4
 ==================================== ============================ ==========================
 
 3.2 Recommended conditions
@@ -131,16 +132,15 @@ Clock of rastia_ctrl                                 20      MHz
 4 Electrical characteristics
 ============================
 
-Every figure below comes from run S3 (``signoff run signoff/rastia.toml`` and ``signoff run
-signoff/rastia_ccii.toml`` on the circuits, layout and controller as committed with this
+Every figure below comes from run S4 (``signoff run`` on ``signoff/rastia.toml`` and on the
+five cell configurations, on the circuits, layout and controller as committed with this
 file). Min and max are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C,
 wcs passives) and ff_hot (3.6 V, 85 C, bcs passives), and typ is tt. The source of each
 figure is marked as follows:
 
-- E, the whole circuit on transistors with the input conveyor from its extracted layout
-  (Magic, capacitance only) and the other cells from their schematics with estimated wire
-  loads
-- C, the input conveyor alone from its extracted layout
+- E, the whole circuit on transistors with all five cells from their extracted layouts
+  (Magic, capacitance only) and estimated loads on the routes between the cells
+- C, one drawn cell alone from its extracted layout, in its own configuration
 - M, the error and noise model, from block runs at the same corner (model bench)
 - R, the controller's RTL in Icarus or its routed netlist in the OpenROAD flow
 
@@ -153,44 +153,60 @@ only.
 Characteristic                            Conditions     Min     Typ     Max     Unit      Src
 ========================================= ============== ======= ======= ======= ========= ===
 Transimpedance                            50 kOhm range  32.77   49.99   72.64   kOhm      E
-Transimpedance                            5 kOhm range   4.539   4.986   5.429   kOhm      E
-Transfer error against VMID - I*R_nominal 50 kOhm range          0.69            %FS       E
-Transfer error against VMID - I*R_nominal 5 kOhm range           0.75            %FS       E
+Transimpedance                            5 kOhm range   4.540   4.986   5.429   kOhm      E
+Transfer error against VMID - I*R_nominal 50 kOhm range          0.18            %FS       E
+Transfer error against VMID - I*R_nominal 5 kOhm range           0.80            %FS       E
 Transfer nonlinearity                     50 kOhm range  0.017   0.017   0.051   %FS       E
 Transfer nonlinearity                     5 kOhm range   0.015   0.017   0.051   %FS       E
 Transfer nonlinearity, model              50 kOhm range  0.014   0.014   0.039   %FS       M
 Transfer nonlinearity, model              5 kOhm range   0.028   0.028   0.048   %FS       M
-Output offset sigma, 30 samples           50 kOhm, 0 A   2.77    4.19    6.85    mV        E
-Input impedance at 100 kHz                50 kOhm range  58.96   60.91   64.91   Ohm       E
-Input impedance at 100 kHz                5 kOhm range   6.75    7.20    7.63    Ohm       E
-Input impedance at 100 kHz, conveyor      50 kOhm range  58.95   60.91   64.93   Ohm       C
--3 dB bandwidth                           50 kOhm range  1.78    2.72    4.57    MHz       E
--3 dB bandwidth                           5 kOhm range   15.59   20.57   20.57   MHz       E
--3 dB bandwidth, 1 pF source              50 kOhm range  1.62    2.25    3.32    MHz       E
--3 dB bandwidth, 20 pF source             50 kOhm range  2.00    3.19    4.46    MHz       E
-Model against transistors, bandwidth      50 kOhm range  1.43    3.34    6.19    %         M
-Conveyor loop phase margin                1 and 20 pF    57.8    66.4    92.5    deg       E
-Buffer loop phase margin                  5 pF load      56.0    63.6    70.3    deg       E
-Input current noise at 100 kHz            50 kOhm range  2.97    3.24    3.51    pA/rtHz   E
-Noise-limited resolution                  50 kOhm range  11.2    11.7    12.2    bits      M
-Noise-limited resolution                  5 kOhm range   11.7    11.9    12.2    bits      M
-Wake-up from EN to 1 %FS                  50 kOhm, +-FS  0.809   0.815   1.311   us        E
-Start-up from a supply ramp, EN high      full scale     0.15    0.235   0.63    us        E
-VOUT error at READY, 60-cycle count       both ranges    0.004   0.006   0.008   %FS       E
+Output offset sigma, 30 samples           50 kOhm, 0 A   3.10    4.66    7.11    mV        E
+Input impedance at 100 kHz                50 kOhm range  59.61   61.57   65.24   Ohm       E
+Input impedance at 100 kHz                5 kOhm range   6.87    7.33    7.77    Ohm       E
+Input impedance at 100 kHz, conveyor      50 kOhm range  59.59   61.57   65.24   Ohm       C
+-3 dB bandwidth                           50 kOhm range  3.23    5.15    7.47    MHz       E
+-3 dB bandwidth                           5 kOhm range   13.68   17.45   17.76   MHz       E
+-3 dB bandwidth, 1 pF source              50 kOhm range  2.78    4.11    6.51    MHz       E
+-3 dB bandwidth, 20 pF source             50 kOhm range  3.60    5.03    5.95    MHz       E
+-3 dB bandwidth, current into Z           50 kOhm range  4.57    6.90    10.71   MHz       C
+Model against transistors, bandwidth      50 kOhm range  0.83    4.38    4.62    %         M
+Conveyor loop phase margin                1 and 20 pF    66.0    78.8    121.5   deg       E
+Buffer loop phase margin                  5 pF load      53.5    61.1    68.4    deg       E
+Buffer loop phase margin, buffer alone    5 pF load      53.5    60.9    68.2    deg       C
+Supply rejection VOUT/VDDA at 1 kHz       50 kOhm range  -69.5   -69.5   -45.7   dB        E
+Supply rejection VOUT/VDDA at 1 kHz       5 kOhm range   -51.2   -50.4   -49.8   dB        E
+Supply rejection VOUT/VDDA at 100 kHz     50 kOhm range  -46.7   -43.6   -40.2   dB        E
+Supply rejection VOUT/VDDA at 100 kHz     5 kOhm range   -46.8   -45.6   -44.2   dB        E
+Supply rejection VOUT/VDDA at 1 MHz       50 kOhm range  -26.7   -23.3   -23.3   dB        E
+Supply rejection VOUT/VDDA at 1 MHz       5 kOhm range   -28.3   -26.5   -24.8   dB        E
+Input current noise at 100 kHz            50 kOhm range  2.96    3.23    3.52    pA/rtHz   E
+Noise-limited resolution                  50 kOhm range  10.9    11.3    11.7    bits      M
+Noise-limited resolution                  5 kOhm range   11.8    12.0    12.3    bits      M
+Wake-up from EN to 1 %FS                  50 kOhm, +-FS  0.391   0.625   1.323   us        E
+Bias settling from EN to 1 %              both ranges    0.407   0.565   0.681   us        C
+Level shifter delay, both edges           EN's loads     4.44    4.99    6.19    ns        C
+Start-up from a supply ramp, EN high      full scale     0.02    0.63    1.045   us        E
+VOUT error at READY, 60-cycle count       both ranges    0.000   0.000   0.0004  %FS       E
 Active supply current                     5 kOhm range   658     720     773     uA        E
 Active supply current                     50 kOhm range  381     381     385     uA        M
-Power-down current                        EN low         0.01    0.18    9.10    nA        E
+Power-down current                        EN low         5.35    5.88    6.76    nA        E
 ========================================= ============== ======= ======= ======= ========= ===
 
 The noise figures are .noise estimates of the circuit's small-signal noise at the
 operating point, because ngspice has no periodic noise analysis. The resolution is log2 of
 the full-scale range 2 I_FS over the rms input noise from 333 kHz (one over the wake-up count)
-to pi/2 times the model's bandwidth (4.18 MHz and 31.0 MHz at tt). The active current in
+to pi/2 times the model's bandwidth (7.73 MHz and 26.2 MHz at tt). The active current in
 the 5 kOhm range at ss_cold and ff_hot and the power-down current at tt and ss_cold are the
-transistor runs of the model bench. The conveyor's X impedance (C) is the row ccii_zin of the
-drawn conveyor's own configuration.
+transistor runs of the model bench. The power-down current of the extracted netlists is
+almost all ngspice's minimum conductance across their junctions: the tt run reads 0.14 nA
+with gmin at 1e-15 S instead of 1e-12 S. The supply rejection is taken with the ripple on
+VDDA, EN high and zero input. The rows marked C are the drawn cells' own rows: the X
+impedance of the conveyor alone, the bandwidth from a current into Z through the range
+network and buffer, the buffer's loop alone, the settling of a conveyor source unit on VBP
+after EN and the reference step together, and the level shifter's later output past half
+of VDDA.
 
-The controller's figures are listed in the following table (run S3, source R).
+The controller's figures are listed in the following table (run S4, source R).
 
 ========================================= ======================================== =========
 Characteristic                            Conditions                               Value
@@ -222,11 +238,11 @@ en rising to ready rising           wake_cycles (60 by default, 1 to 255)  3.0 u
 done seen to en and ready falling   1                                      50 ns
 =================================== ====================================== ================
 
-The wake-up count must cover the front end's wake-up time, 1.31 us at ss_cold, so the
+The wake-up count must cover the front end's wake-up time, 1.33 us at ss_cold, so the
 default of 60 cycles leaves more than twice that margin. In the burst bench the controller
 runs in ngspice through d_cosim and drives EN and RANGE of the transistor circuit through
-the level shifters. VOUT at the rising edge of ready was within 0.0082 %FS of its value
-3 us later at every corner and in both ranges, with ready 3.00 us after EN (run S3).
+the level shifters. VOUT at the rising edge of ready was within 0.0004 %FS of its value
+3 us later at every corner and in both ranges, with ready 3.00 us after EN (run S4).
 
 Note that a RANGE change with EN high settles within 1.1 us (run X1, limit case range
 change), but the controller never makes one.
@@ -240,28 +256,28 @@ The average supply current is
 
 with t_ON the wake-up count and the conversion time, so EN is high for 4 us a sample with
 the default count and a 1 us conversion. The model's figures at tt are listed in the
-following table (run S3, source M, ``python3 -m rastia.model`` on the tt parameter file).
+following table (run S4, source M, ``python3 -m rastia.model`` on the tt parameter file).
 
 =========== =========== ============== =============
 Sample rate Duty cycle  50 kOhm range  5 kOhm range
 =========== =========== ============== =============
-10 Hz       0.004 %     15.4 nA        29.0 nA
-100 Hz      0.04 %      152.7 nA       288.0 nA
+10 Hz       0.004 %     21.1 nA        34.7 nA
+100 Hz      0.04 %      158.4 nA       293.8 nA
 1 kHz       0.4 %       1.5 uA         2.9 uA
-10 kHz      4 %         15.2 uA        28.8 uA
+10 kHz      4 %         15.3 uA        28.8 uA
 100 kHz     40 %        152.5 uA       287.9 uA
 250 kHz     100 %       381.2 uA       719.7 uA
 =========== =========== ============== =============
 
-Below about 10 Hz the power-down current sets the average at ff_hot (9.1 nA). A shorter
+Below about 10 Hz the power-down current sets the average (6.8 nA at ff_hot). A shorter
 wake-up count lowers the average in proportion, as long as it stays above the wake-up time
 at the coldest corner of use.
 
 7 Typical curves
 ================
 
-Every curve is generated by ``doc/plot_datasheet.py`` from the folders of run S3
-(``make datasheet RUN=S3``).
+Every curve is generated by ``doc/plot_datasheet.py`` from the folders of run S4
+(``make datasheet RUN=S4``).
 
 .. figure:: datasheet_dc.png
 
@@ -289,6 +305,11 @@ Every curve is generated by ``doc/plot_datasheet.py`` from the folders of run S3
 
    Average supply current against sample rate with EN high for 4 us a sample (M).
 
+.. figure:: datasheet_psrr.png
+
+   Supply rejection, VOUT over a ripple on VDDA with EN high and zero input, both ranges
+   (E). Above about 2 MHz, beyond the loops' crossover, the ripple reaches VOUT unrejected.
+
 8 Application information
 =========================
 
@@ -297,10 +318,10 @@ Every curve is generated by ``doc/plot_datasheet.py`` from the folders of run S3
 
 The photodiode's cathode is connected to IIN and its anode to VSS, so it is reverse biased
 by VMID. Light draws current out of IIN and raises VOUT above VMID, which uses the positive
-half of the range. The bandwidth was simulated with 1 to 20 pF of photodiode capacitance,
-and it rises with the capacitance (2.25, 2.72 and 3.19 MHz at tt for 1, 10 and 20 pF),
-because the conveyor's X impedance is inductive above about 50 kHz. The conveyor's loop
-phase margin stays above 57 degrees over that span. The dark current adds to the signal
+half of the range. The bandwidth was simulated with 1 to 20 pF of photodiode capacitance
+(4.11, 5.15 and 5.03 MHz at tt for 1, 10 and 20 pF). It is lowest with 1 pF, because the
+conveyor's X impedance is inductive above about 50 kHz. The conveyor's loop phase margin
+stays above 66 degrees over that span. The dark current adds to the signal
 and is not removed.
 
 8.2 VMID
@@ -321,20 +342,48 @@ and RANGE are VDDD logic levels, translated to VDDA by the level shifters.
 8.4 ADC load
 ------------
 
-VOUT drives the ADC's 5 pF sampling capacitor. The buffer's loop keeps 56 degrees of phase
-margin with that load at ff_hot. VOUT is high impedance in power-down and overshoots while
+VOUT drives the ADC's 5 pF sampling capacitor. The buffer's loop keeps 53.5 degrees of
+phase margin with that load at ff_hot. VOUT is high impedance in power-down and overshoots while
 the front end wakes, so the ADC must sample only while ready is high.
+
+8.5 Supply ripple
+-----------------
+
+A ripple on VDDA reaches VOUT at -40 dB or less up to 100 kHz and at -23 dB or less at
+1 MHz in either range. Above about 2 MHz, where neither loop has gain left, it passes to
+VOUT almost unrejected, so VDDA should be filtered against the microcontroller's switching
+noise above that frequency, or the ADC should sample away from its edges.
 
 9 Layout
 ========
 
-The input conveyor ``rastia_ccii`` is drawn by ``layout/rastia_ccii.py`` from the kit's
-PCells, with the replica and mirror pairs in common centroid and dummies at the ends of
-each array. It measures 155.2 um by 290.5 um, 45,080 um2, with 2.17 pF of extracted wiring
-capacitance, passes DRC and LVS (run S3) and the two rules that ``rastia/rules.py``
-measures (LU.b and the wide-line spacing). The other cells are not drawn. The routed
-controller takes a 145 um by 145 um die in the stock flow.
+Every cell is drawn by its own script in ``layout/`` from the kit's PCells, placed one at a
+time, with the drawing primitives shared in ``layout/drawing.py``. The matched groups are
+drawn as follows: the conveyor's replica pair, mirror and matched sources and the buffer's
+pairs, mirror and folded sources in common centroid with dummies at the ends, each bias
+reference interdigitated with the mirrors that copy it, each range resistor between dummy
+strips with its force and sense gates at its head and the sense wire on the resistor's own
+contact, and the two halves of each level shifter's latch side by side. Every cell passes
+the kit's DRC and LVS in its own configuration and the two rules that ``rastia/rules.py``
+measures (LU.b and the wide-line spacing). The cells' sizes and extracted wiring
+capacitance are listed in the following table (run S4).
 
-.. figure:: rastia_ccii_layout.png
+============== ========== =========== =========== ============ =========
+Cell           Instances  Width (um)  Height (um) Area (um2)   Wiring
+============== ========== =========== =========== ============ =========
+rastia_ccii    1          153.1       301.1       46,117       2.32 pF
+rastia_buf     1          75.5        185.8       14,024       0.67 pF
+rastia_bias    1          48.1        117.7       5,668        0.40 pF
+rastia_range   1          25.8        43.7        1,128        0.11 pF
+rastia_ls      2          24.3        15.4        374          0.02 pF
+Total                                             67,685
+============== ========== =========== =========== ============ =========
 
-   Drawn input conveyor, generated from the GDS by ``layout/plot.py``.
+The total counts both level shifters and no top-level routing, because the top cell is
+not drawn yet. Its routes are estimated in ``rastia_core`` (50 fF on each bias, enable and
+range line and on VOUT, 20 fF on Z and SENSE). The routed controller takes a 145 um by
+145 um die in the stock flow.
+
+.. figure:: rastia_layout.png
+
+   The five drawn cells at one scale, generated from their GDS by ``layout/plot.py``.

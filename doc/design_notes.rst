@@ -277,6 +277,13 @@ X impedance. The failures below were met on the way.
   run to the clock edge at 2.075 us, as EN rose. The transient's step is now held to 1 ns,
   and every corner runs.
 
+5.8 Power-down current of the extracted cells
+  On the five extracted cells the power-down current read 5.3 to 6.8 nA at every corner,
+  against 0.01 to 12 nA on the schematics, and it hardly moved with temperature. It is
+  ngspice's minimum conductance across the extracted netlists' junctions, which split
+  every finger into a device of its own: the tt deck reads 0.14 nA with gmin at 1e-15 S.
+  The bench keeps the default gmin, so the row is judged pessimistically.
+
 6 Layout
 ========
 

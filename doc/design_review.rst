@@ -186,9 +186,10 @@ README.
    * - F9
      - The wake decks set iin three times, and the last definition won
      - low
-     - benches/wake.sp no longer sets iin. The wakeup row's sweep sets it in sign-off
-       runs, and the model bench sets it in its own
-     - wake bench and model bench, run S4
+     - benches/wake.sp no longer sets iin. The wakeup row's sweep gives the only value in
+       sign-off runs, and the model bench writes one .param line for its own runs
+     - wake bench and model bench, run S4: the decks hold the sweep's value alone (10u or
+       -10u), and the wakeup row reads 1.32 us worst (ss_cold, -10 uA)
 
 5 Smaller findings
 ==================

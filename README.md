@@ -35,80 +35,110 @@ Each leaf cell is a hand-written SPICE subcircuit in `circuits/`, and each bench
 ngspice deck in `benches/`. `rastia_core` in `circuits/rastia.spice` connects the blocks with
 the conveyors' feedback inputs XS and XF as ports, which the top cell ties to IIN and VOUT and
 the loop bench breaks. The arithmetic that `.meas` can not do is in `rastia/measure.py`.
-Design failures and their fixes are in `doc/design_notes.rst`, the review of the plan and of
-the first landing in `doc/design_review.rst`, and the crossings and limit cases in
+Design failures and their fixes are in `doc/design_notes.rst`, the reviews of the plan and of
+the landings in `doc/design_review.rst`, and the crossings and limit cases in
 `doc/crossings.rst`.
 
 ## 2 Results
 
-Every figure below comes from run S3: `signoff run signoff/rastia.toml` and `signoff run
-signoff/rastia_ccii.toml`, whole, on the circuits, layout and controller as committed with
-this table, at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C), with 30
-fixed-seed mismatch samples a corner for the offset. Both configurations ended in
-`SIGNOFF PASS`. In every whole-circuit row the input conveyor is its extracted layout
-(Magic, capacitance only, drawn junction areas), and the level shifters, bias cell, range
-network and buffer are their schematics with estimated wire loads. The row model_bw compares
-the model with those transistors, and the logic rows judge the controller's RTL and its
-routed netlist. The worst value over corners and inputs is listed in the following table.
+Every figure below comes from run S4: `signoff run` on `signoff/rastia.toml` and on the five
+cell configurations (`signoff/rastia_ccii.toml`, `rastia_bias.toml`, `rastia_range.toml`,
+`rastia_buf.toml` and `rastia_ls.toml`), whole, through `make signoff` on the circuits,
+layouts and controller as committed with this table, at tt (3.3 V, 27 C), ss_cold (3.0 V,
+-40 C) and ff_hot (3.6 V, 85 C), with 30 fixed-seed mismatch samples a corner for the
+offset. All six configurations ended in `SIGNOFF PASS`. Every cell is drawn, so every
+whole-circuit row simulates the five extracted cells (Magic, capacitance only, drawn
+junction areas) with estimated loads on the routes between them, and `signoff run`
+prints each of those rows as plain "met". The cell rows come from each cell alone, the row
+model_bw compares the model with the transistors, and the logic rows judge the
+controller's RTL and its routed netlist. The worst value over corners and inputs is listed
+in the following table, with the netlist behind it and the status as `signoff run` prints
+it.
 
-| Row             | Limit            | Worst            | Where                        | Source      | Status |
-|-----------------|------------------|------------------|------------------------------|-------------|--------|
-| zin             | <= 100 Ohm       | 64.9 Ohm         | ss_cold, 50 kOhm range       | extracted   | met    |
-| ccii_zin        | <= 100 Ohm       | 64.9 Ohm         | ss_cold, conveyor alone      | extracted   | met    |
-| bw_50k          | >= 1 MHz         | 1.78 MHz         | ss_cold                      | extracted   | met    |
-| inl             | <= 0.5 %FS       | 0.051 %FS        | ff_hot, 5 kOhm range         | extracted   | met    |
-| wakeup          | <= 3 us          | 1.31 us          | ss_cold, I_IN = +10 uA       | extracted   | met    |
-| idd_active      | <= 800 uA        | 720 uA           | tt, 5 kOhm range             | extracted   | met    |
-| idd_pd          | <= 100 nA        | 9.1 nA           | ff_hot                       | extracted   | met    |
-| offset_sigma    | <= 10 mV         | 6.85 mV          | ss_cold (4.19 mV at tt)      | extracted   | met    |
-| transfer_tt     | <= 3 %FS         | 0.75 %FS         | tt, 5 kOhm range             | extracted   | met    |
-| rt_50k          | 31 to 76 kOhm    | 32.8 to 72.6     | ff_hot to ss_cold            | extracted   | met    |
-| rt_5k           | 4.3 to 5.8 kOhm  | 4.54 to 5.43     | ff_hot to ss_cold            | extracted   | met    |
-| pm_conveyor     | >= 45 deg        | 57.8 deg         | ff_hot, 20 pF, 50 kOhm       | extracted   | met    |
-| pm_buffer       | >= 45 deg        | 56.0 deg         | ff_hot                       | extracted   | met    |
-| startup         | <= 10 us         | 0.63 us          | ss_cold, 50 kOhm range       | extracted   | met    |
-| model_bw        | <= 10 %          | 6.19 %           | ff_hot (3.34 % at tt)        | model       | met    |
-| logic_bench     | 0 failures       | 0                | random requests, fixed seed  | RTL         | met    |
-| logic_reset     | 0 unknowns       | 0                | reset with unknown inputs    | RTL         | met    |
-| logic_route     | 0 violations     | 0                | stock OpenROAD flow          | routed      | met    |
-| logic_setup     | >= 0 ns          | 38.4 ns          | slow corner, 5% derate       | routed      | met    |
-| logic_hold      | >= 0 ns          | 0.187 ns         | fast corner, 5% derate       | routed      | met    |
-| noise (stretch) | <= 8 pA/rtHz     | 3.51 pA/rtHz     | ff_hot, a .noise estimate    | extracted   | met    |
-| bw_5k (stretch) | >= 5 MHz         | 15.6 MHz         | ss_cold                      | extracted   | met    |
-| burst (own row) | <= 1 %FS         | 0.0082 %FS       | ss_cold, 50 kOhm range       | extracted   | met    |
+| Row               | Limit            | Worst            | Where                        | Netlist            | Status |
+|-------------------|------------------|------------------|------------------------------|--------------------|--------|
+| zin               | <= 100 Ohm       | 65.2 Ohm         | ss_cold, 50 kOhm range       | five extracted cells | met  |
+| bw_50k            | >= 1 MHz         | 3.23 MHz         | ss_cold                      | five extracted cells | met  |
+| inl               | <= 0.5 %FS       | 0.051 %FS        | ff_hot, 5 kOhm range         | five extracted cells | met  |
+| wakeup            | <= 3 us          | 1.32 us          | ss_cold, I_IN = -10 uA       | five extracted cells | met  |
+| idd_active        | <= 800 uA        | 720 uA           | tt, 5 kOhm range             | five extracted cells | met  |
+| idd_pd            | <= 100 nA        | 6.76 nA          | ff_hot                       | five extracted cells | met  |
+| offset_sigma      | <= 10 mV         | 7.11 mV          | ss_cold (4.66 mV at tt)      | five extracted cells | met  |
+| transfer_tt       | <= 3 %FS         | 0.80 %FS         | tt, 5 kOhm range             | five extracted cells | met  |
+| rt_50k            | 31 to 76 kOhm    | 32.8 to 72.6     | ff_hot to ss_cold            | five extracted cells | met  |
+| rt_5k             | 4.3 to 5.8 kOhm  | 4.54 to 5.43     | ff_hot to ss_cold            | five extracted cells | met  |
+| pm_conveyor       | >= 45 deg        | 66.0 deg         | ff_hot, 20 pF, 50 kOhm       | five extracted cells | met  |
+| pm_buffer         | >= 45 deg        | 53.5 deg         | ff_hot                       | five extracted cells | met  |
+| startup           | <= 10 us         | 1.05 us          | ss_cold, 50 kOhm range       | five extracted cells | met  |
+| model_bw          | <= 10 %          | 4.62 %           | ff_hot (4.38 % at tt)        | model              | met    |
+| logic_bench       | 0 failures       | 0                | random requests, fixed seed  | RTL                | met    |
+| logic_reset       | 0 unknowns       | 0                | reset with unknown inputs    | RTL                | met    |
+| logic_route       | 0 violations     | 0                | stock OpenROAD flow          | routed             | met    |
+| logic_setup       | >= 0 ns          | 38.4 ns          | slow corner, 5% derate       | routed             | met    |
+| logic_hold        | >= 0 ns          | 0.187 ns         | fast corner, 5% derate       | routed             | met    |
+| noise             | <= 8 pA/rtHz     | 3.52 pA/rtHz     | ff_hot, a .noise estimate    | five extracted cells | met (stretch) |
+| bw_5k             | >= 5 MHz         | 13.7 MHz         | ss_cold                      | five extracted cells | met (stretch) |
+| burst (own row)   | <= 1 %FS         | 0.0004 %FS       | ff_hot, 50 kOhm range        | five extracted cells | met  |
+| psrr_1k (own row) | <= -40 dB        | -45.7 dB         | ss_cold, 50 kOhm range       | five extracted cells | met  |
+| psrr_100k (own row) | <= -40 dB      | -40.2 dB         | ss_cold, 50 kOhm range       | five extracted cells | met  |
+| psrr_1m (own row) | <= -20 dB        | -23.3 dB         | tt, 50 kOhm range            | five extracted cells | met  |
+| ccii_zin          | <= 100 Ohm       | 65.2 Ohm         | ss_cold, conveyor alone      | extracted cell     | met    |
+| bias_settle       | <= 1.0 us        | 0.68 us          | ss_cold, 50 kOhm range       | extracted cell     | met    |
+| range_bw          | >= 2.0 MHz       | 4.57 MHz         | ss_cold                      | extracted cell     | met    |
+| buf_pm            | >= 45 deg        | 53.5 deg         | ff_hot                       | extracted cell     | met    |
+| ls_delay          | <= 20 ns         | 6.19 ns          | ss_cold                      | extracted cell     | met    |
 
-`signoff/pending` is empty, because every row of the specification is built and met. Four
-planted faults are judged, and each was caught in run S3. The following table lists them.
+The power-down current of the extracted netlists is almost all ngspice's minimum
+conductance (gmin) across their many junctions: the tt run of the model bench reads
+5.88 nA, and 0.14 nA with gmin at 1e-15 S instead of 1e-12 S (run by hand on the deck of
+run S4). The row is judged as simulated.
+
+`signoff/pending` is empty, because every row of the specification and every project row
+is built and met. Five planted faults are judged, and each was caught in run S4. The
+following table lists them.
 
 | Fault                   | Slip                                                        | Caught by                    |
 |-------------------------|-------------------------------------------------------------|------------------------------|
 | range_swap_at_bias      | RANGE's true and complement swapped at the bias cell        | inl, 0.67 %FS at ff_hot      |
-| kelvin_sense_at_z       | the 5 kOhm sense gate joined to Z ahead of the force gate    | transfer_tt, 3.82 %FS at tt  |
-| mirror_drains_exchanged | drains of the mirror diode and X-side mirror device exchanged in the layout | LVS |
+| kelvin_sense_at_z       | the 5 kOhm sense gate joined to Z ahead of the force gate, in schematic and layout alike | transfer_tt, 3.87 %FS at tt |
 | ready_one_count_early   | READY raised when the wake-up count reaches one             | logic_bench, 5334 failures   |
+| mirror_drains_exchanged | drains of the mirror diode and X-side mirror device exchanged in the conveyor's layout | LVS, sizes of XMD and XMN4 |
+| kelvin_sense_drawn_at_z | the 50 kOhm sense gate drawn onto Z instead of the resistor's head | LVS, Z and top50k unmatched |
 
-The Kelvin slip also moves the model. At tt its 5 kOhm transimpedance reads 5.126 kOhm
-against 4.984 kOhm, and its nonlinearity 0.596 %FS against 0.028 %FS
-(`signoff sim signoff/rastia.toml model --corner tt` on a patched copy).
-
-The corners were also crossed outside sign-off (run X1, `make crossings`, recorded in
+The corners were also crossed outside sign-off (run X2, `make crossings`, recorded in
 `doc/crossings.rst`): slow and cold at 3.6 V, fast and hot at 3.0 V, and each process with
-the other end's resistors and capacitors, with the limit cases of overload recovery and a
-change of RANGE with EN high.
+the other end's resistors and capacitors, with every drawn cell's own row and the limit
+cases of overload recovery and a change of RANGE with EN high.
 
-## 3 Drawn input conveyor
+## 3 Drawn cells
 
-The input conveyor `rastia_ccii` is drawn by `layout/rastia_ccii.py`, a klayout.db script that
-places the kit's PCells (SG13_dev) and writes `build/gds/rastia_ccii.gds`. The replica pair
-M1 and MA1, the X-to-Z mirror with its high-range segments and cascodes, and the matched
-sources XPA and XPZ are common-centroid arrays with dummies at their ends. The cell measures
-155.2 um by 290.5 um, 45,080 um2, with 2.17 pF of extracted wiring capacitance (run S3). Its
-own configuration `signoff/rastia_ccii.toml` judges DRC, LVS and the row `ccii_zin`, and its
-extracted netlist replaces the schematic in every row of the whole circuit.
-`rastia/rules.py` measures two of the kit's rules on the GDS as well, LU.b and the
-wide-line spacing of Metal1 to Metal5 and TopMetal2.
+Every leaf cell is drawn by its own klayout.db script in `layout/`, which places the kit's
+PCells (SG13_dev) one at a time and writes `build/gds/CELL.gds`. The shapes, via stacks,
+PCell placement, tie strips and labels that every script needs are in `layout/drawing.py`,
+and each cell's placement and routing stay in its own script. The matched groups follow
+the plan: the conveyor's replica pair, mirror and matched sources and the buffer's pairs,
+mirror and folded sources in common centroid with end dummies, each bias reference
+interdigitated with its mirrors, each range resistor between dummy strips with its force
+and sense gates at its head and the sense wire on the resistor's own contact, and the two
+latch halves of the level shifter side by side. Each cell has its own configuration in
+`signoff/`, which judges DRC, LVS and the cell's row on the cell alone, and its extracted
+netlist replaces the schematic in every row of the whole circuit. `rastia/rules.py`
+measures two of the kit's rules on every GDS as well, LU.b and the wide-line spacing of
+Metal1 to Metal5 and TopMetal2 (`make rules`). The cells are listed in the following table
+(run S4).
 
-![Drawn conveyor, generated from the GDS by layout/plot.py](doc/rastia_ccii_layout.png)
+| Cell           | Script                   | Size (um)       | Area (um2) | Wiring   | Row         |
+|----------------|--------------------------|-----------------|------------|----------|-------------|
+| rastia_ccii    | `layout/rastia_ccii.py`  | 153.1 x 301.1   | 46,117     | 2.32 pF  | ccii_zin    |
+| rastia_buf     | `layout/rastia_buf.py`   | 75.5 x 185.8    | 14,024     | 0.67 pF  | buf_pm      |
+| rastia_bias    | `layout/rastia_bias.py`  | 48.1 x 117.7    | 5,668      | 0.40 pF  | bias_settle |
+| rastia_range   | `layout/rastia_range.py` | 25.8 x 43.7     | 1,128      | 0.11 pF  | range_bw    |
+| rastia_ls      | `layout/rastia_ls.py`    | 24.3 x 15.4     | 374        | 0.02 pF  | ls_delay    |
+
+The circuit uses two level shifters, so the cells take 67,685 um2 before the top cell's
+routing, which is not drawn yet and is estimated in `rastia_core`.
+
+![The five drawn cells at one scale, generated from their GDS by layout/plot.py](doc/rastia_layout.png)
 
 ## 4 Error and noise model
 
@@ -145,20 +175,20 @@ listed in the following table.
 | Command                | What it does                                                                 |
 |------------------------|------------------------------------------------------------------------------|
 | `make sim`             | runs every bench of the whole circuit at the typical corner (`signoff sim`), and ends non-zero while a row is missed there |
-| `make layout`          | draws the conveyor into `build/gds/rastia_ccii.gds`                            |
-| `make rules`           | measures LU.b and the wide-line spacing on the drawn conveyor                  |
-| `make plot`            | writes `doc/rastia_ccii_layout.png` from the GDS                               |
+| `make layout`          | draws every cell into `build/gds/CELL.gds` from its script in `layout/`         |
+| `make rules`           | measures LU.b and the wide-line spacing on every drawn cell                    |
+| `make plot`            | writes `doc/rastia_layout.png`, the five cells at one scale, from their GDS    |
 | `make logic`           | runs the controller's burst testbench and reset test with Icarus into `build/logic`, and ends non-zero unless both report zero |
 | `make flow`            | places and routes the controller with the stock OpenROAD flow in `build/flow`, and prints its violations and derated slacks |
-| `make datasheet RUN=S3`| writes the datasheet's curves into `doc/` from the last whole sign-off run in `build/signoff/rastia`, naming it S3 |
-| `make crossings`       | runs the benches at the crossed corners and the limit cases, into `build/crossings` |
-| `make test`            | runs the unit tests, draws the conveyor, measures its rules, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make datasheet RUN=S4`| writes the datasheet's curves into `doc/` from the last whole sign-off run in `build/signoff/rastia`, naming it S4 |
+| `make crossings`       | runs the benches and each drawn cell's row at the crossed corners, and the limit cases, into `build/crossings` |
+| `make test`            | runs the unit tests, draws every cell, measures their rules, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` installs the Python packages (numpy, scipy, pytest, klayout, matplotlib) and the
 Debian packages (make, patch) that these use, and calls `make test`.
 
 The sign-off tool `signoff` judges every row of the specification at the corners in
-`signoff/rastia.limits.toml` and `signoff/rastia_ccii.limits.toml`, which are copies of the
-locked limits and are never edited. Its last line is the verdict, and only `SIGNOFF PASS` is
+`signoff/rastia.limits.toml` and in the five `signoff/CELL.limits.toml` of the drawn cells,
+which are copies of the locked limits and are never edited. Its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`,
 which holds every figure not yet met, with its reason, and every part not yet built.
