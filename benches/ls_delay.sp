@@ -18,7 +18,10 @@ VEN      en_source    0      pulse(0 {vddd} {t_rise - 1n} 2n 2n {t_fall - t_rise
 REN      en_source    EN     200
 VRANGE   range_source 0      {rng * vddd}
 RRANGE   range_source RANGE  200
-IREF     VDDA         IBIAS  10u
+* The reference switches with EN, as the system's bias generator does. Held
+* on in power-down it drove IBIAS far above VDDA, and the operating point
+* failed at ss_cold and 3.6 V.
+IREF     0            IBIAS  pulse(0 10u {t_rise - 1n} 2n 2n {t_fall - t_rise - 2n} 10u)
 RREF     IBIAS        0      10Meg
 VVMID    vmid_source  0      {vmid}
 RVMID    vmid_source  VMID   2

@@ -284,6 +284,12 @@ X impedance. The failures below were met on the way.
   every finger into a device of its own: the tt deck reads 0.14 nA with gmin at 1e-15 S.
   The bench keeps the default gmin, so the row is judged pessimistically.
 
+5.9 Reference held on in the level shifter bench
+  The delay bench fed 10 uA into IBIAS with EN low, so the reference drove IBIAS far above
+  VDDA, and the operating point failed at the crossed corner ss_cold_3v6. The reference
+  now switches with EN, as the system's bias generator does, and the figures at the
+  locked corners moved by 0.001 ns at most.
+
 6 Layout
 ========
 
