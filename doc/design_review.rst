@@ -150,7 +150,7 @@ sign-off of the whole circuit with the extracted conveyor, run X1 the crossings
 
 The drawn conveyor, the corners and mismatch, the model, the controller and the datasheet
 were reviewed after run S3. The faults found, their fixes and what covers them are listed
-in the following table. Run S4 is the whole sign-off of all six configurations with every
+in the following table. Run S5 is the whole sign-off of all six configurations with every
 cell drawn, run X2 the crossings with the drawn cells (doc/crossings.rst), both named in the
 README.
 
@@ -172,7 +172,7 @@ README.
        branches where they cancel the ripple, a 0.2 pF return into NZ, and the Z-side
        cascode's gate on Y so that XPZ and XPA see the same voltage at ss_cold (design
        notes 9.1 to 9.6)
-     - psrr bench, both ranges, every corner, five extracted cells, run S4: -45.7 dB at
+     - psrr bench, both ranges, every corner, five extracted cells, run S5: -45.7 dB at
        1 kHz and -40.2 dB at 100 kHz (ss_cold, 50 kOhm range), -23.3 dB at 1 MHz (tt,
        50 kOhm range); rows psrr_1k, psrr_100k and psrr_1m met
    * - F8
@@ -181,14 +181,14 @@ README.
      - medium
      - Every cell drawn, signed off on its own and listed with its layout in the whole
        circuit; every figure labelled as `signoff run` prints it
-     - Run S4 prints plain "met" for every whole-circuit row, and the README and
+     - Run S5 prints plain "met" for every whole-circuit row, and the README and
        datasheet carry that label
    * - F9
      - The wake decks set iin three times, and the last definition won
      - low
      - benches/wake.sp no longer sets iin. The wakeup row's sweep gives the only value in
        sign-off runs, and the model bench writes one .param line for its own runs
-     - wake bench and model bench, run S4: the decks hold the sweep's value alone (10u or
+     - wake bench and model bench, run S5: the decks hold the sweep's value alone (10u or
        -10u), and the wakeup row reads 1.32 us worst (ss_cold, -10 uA)
 
 5 Smaller findings

@@ -41,7 +41,7 @@ the landings in `doc/design_review.rst`, and the crossings and limit cases in
 
 ## 2 Results
 
-Every figure below comes from run S4: `signoff run` on `signoff/rastia.toml` and on the five
+Every figure below comes from run S5: `signoff run` on `signoff/rastia.toml` and on the five
 cell configurations (`signoff/rastia_ccii.toml`, `rastia_bias.toml`, `rastia_range.toml`,
 `rastia_buf.toml` and `rastia_ls.toml`), whole, through `make signoff` on the circuits,
 layouts and controller as committed with this table, at tt (3.3 V, 27 C), ss_cold (3.0 V,
@@ -91,10 +91,10 @@ it.
 The power-down current of the extracted netlists is almost all ngspice's minimum
 conductance (gmin) across their many junctions: the tt run of the model bench reads
 5.88 nA, and 0.14 nA with gmin at 1e-15 S instead of 1e-12 S (run by hand on the deck of
-run S4). The row is judged as simulated.
+run S5). The row is judged as simulated.
 
 `signoff/pending` is empty, because every row of the specification and every project row
-is built and met. Five planted faults are judged, and each was caught in run S4. The
+is built and met. Five planted faults are judged, and each was caught in run S5. The
 following table lists them.
 
 | Fault                   | Slip                                                        | Caught by                    |
@@ -125,7 +125,7 @@ latch halves of the level shifter side by side. Each cell has its own configurat
 netlist replaces the schematic in every row of the whole circuit. `rastia/rules.py`
 measures two of the kit's rules on every GDS as well, LU.b and the wide-line spacing of
 Metal1 to Metal5 and TopMetal2 (`make rules`). The cells are listed in the following table
-(run S4).
+(run S5).
 
 | Cell           | Script                   | Size (um)       | Area (um2) | Wiring   | Row         |
 |----------------|--------------------------|-----------------|------------|----------|-------------|
@@ -180,7 +180,7 @@ listed in the following table.
 | `make plot`            | writes `doc/rastia_layout.png`, the five cells at one scale, from their GDS    |
 | `make logic`           | runs the controller's burst testbench and reset test with Icarus into `build/logic`, and ends non-zero unless both report zero |
 | `make flow`            | places and routes the controller with the stock OpenROAD flow in `build/flow`, and prints its violations and derated slacks |
-| `make datasheet RUN=S4`| writes the datasheet's curves into `doc/` from the last whole sign-off run in `build/signoff/rastia`, naming it S4 |
+| `make datasheet RUN=S5`| writes the datasheet's curves into `doc/` from the last whole sign-off run in `build/signoff/rastia`, naming it S5 |
 | `make crossings`       | runs the benches and each drawn cell's row at the crossed corners, and the limit cases, into `build/crossings` |
 | `make test`            | runs the unit tests, draws every cell, measures their rules, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
