@@ -290,6 +290,13 @@ X impedance. The failures below were met on the way.
   now switches with EN, as the system's bias generator does, and the figures at the
   locked corners moved by 0.001 ns at most.
 
+5.10 Kelvin fault after the range network was drawn
+  Once the range network was simulated from its layout, the planted Kelvin slip, a patch
+  of the schematic alone, no longer changed any simulation, and the whole-circuit run
+  reported that transfer_tt did not go from pass to fail. The patch now moves the 5 kOhm
+  sense gate to Z in the schematic and in the layout script alike, so LVS still matches
+  and the extracted circuit carries the slip (transfer_tt 3.87 %FS at tt, run S5).
+
 6 Layout
 ========
 
