@@ -1,6 +1,6 @@
 * RASTIA AC transimpedance from the photodiode to VOUT
 .param rng=0 iin=0 csrc=10p idark=1
-.param ifs={rng > 0.5 ? 100u : 10u}
+.param ifs={rng > 1.5 ? 1u : rng > 0.5 ? 100u : 10u}
 .csparam ifs={ifs}
 .include $ROOT/benches/fixture.inc
 

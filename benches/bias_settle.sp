@@ -15,8 +15,6 @@ VDDA     VDDA         0      {vdd}
 VDDD     VDDD         0      {vddd}
 VEN      en_source    0      pwl(0 0 {t_enable} 0 {t_enable + 2n} {vddd})
 REN      en_source    EN     200
-VRANGE   range_source 0      {rng * vddd}
-RRANGE   range_source RANGE  200
 IREF     0            IBIAS  pwl(0 0 {t_enable} 0 {t_enable + 2n} 10u)
 RREF     IBIAS        0      10Meg
 VVMID    vmid_source  0      {vmid}
@@ -24,11 +22,10 @@ RVMID    vmid_source  VMID   2
 
 * ---------------------------------------------------------------- front end
 * Wired as rastia_core, with XS on IIN and XF on VOUT.
-XLSEN    EN     VDDD   VDDA   0      en_hv  enb_hv                                         rastia_ls
-XLSRNG   RANGE  VDDD   VDDA   0      rng_hv rngb_hv                                        rastia_ls
-XBIAS    VDDA   0      IBIAS  en_hv  enb_hv rng_hv rngb_hv vbp  vbph vbpc vbn  vbnc         rastia_bias
-XCCII    VDDA   0      VMID   IIN    IIN    Z      en_hv   enb_hv rng_hv rngb_hv vbp vbph vbpc rastia_ccii
-XRANGE   VDDA   0      VMID   Z      sense  rng_hv rngb_hv                                 rastia_range
+.include $ROOT/benches/controls.inc
+XCCII    VDDA   0      VMID   IIN    IIN    Z      en_hv   enb_hv sel5 sel5b rng1_hv rng1b_hv
++        vbp    vbph   vbpc   vbpx   vbpl                                                  rastia_ccii
+XRANGE   VDDA   0      VMID   Z      sense  sel5   sel5b  sel50  sel50b rng1_hv rng1b_hv   rastia_range
 XBUF     VDDA   0      sense  VOUT   VOUT   en_hv  enb_hv  vbp  vbpc vbn  vbnc             rastia_buf
 CLOAD    VOUT   0      5p
 

@@ -7,9 +7,7 @@
 * ---------------------------------------------------------------- circuit
 * The buffer is driven from a source of the range node's impedance, with its
 * own bias cell and level shifter, and the probe between X and XF.
-XLSEN    EN     VDDD   VDDA   0      en_hv  enb_hv                                    rastia_ls
-XLSRNG   RANGE  VDDD   VDDA   0      rng_hv rngb_hv                                   rastia_ls
-XBIAS    VDDA   0      IBIAS  en_hv  enb_hv rng_hv rngb_hv vbp vbph vbpc vbn vbnc     rastia_bias
+.include $ROOT/benches/controls.inc
 XBUF     VDDA   0      sense  VOUT   xf     en_hv  enb_hv  vbp vbpc vbn vbnc          rastia_buf
 
 VPROBE   xf     VOUT   dc 0 ac 0
@@ -19,8 +17,6 @@ IPROBE   0      xf     dc 0 ac 0
 VLEVEL   level_source 0      1.65
 RLEVEL   level_source sense  50k
 CLOAD    VOUT         0      5p
-VRANGE   range_source 0      0
-RRANGE   range_source RANGE  200
 VDDA     VDDA         0      {vdd}
 VDDD     VDDD         0      {vddd}
 VEN      en_source    0      {vddd}

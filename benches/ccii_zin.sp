@@ -1,6 +1,6 @@
 * RASTIA input conveyor alone, X impedance at 100 kHz
 .param rng=0 csrc=10p
-.param ifs={rng > 0.5 ? 100u : 10u}
+.param ifs={rng > 1.5 ? 1u : rng > 0.5 ? 100u : 10u}
 .csparam ifs={ifs}
 
 .include $ROOT/circuits/rastia_ls.spice
@@ -12,22 +12,19 @@ VDDA     VDDA         0      {vdd}
 VDDD     VDDD         0      {vddd}
 VEN      en_source    0      {vddd}
 REN      en_source    EN     200
-VRANGE   range_source 0      {rng * vddd}
-RRANGE   range_source RANGE  200
 IREF     0            IBIAS  10u
 RREF     IBIAS        0      10Meg
 VVMID    vmid_source  0      {vmid}
 RVMID    vmid_source  VMID   2
 
 * ---------------------------------------------------------------- control and bias
-XLSEN    EN     VDDD   VDDA   0      en_hv  enb_hv                                         rastia_ls
-XLSRNG   RANGE  VDDD   VDDA   0      rng_hv rngb_hv                                        rastia_ls
-XBIAS    VDDA   0      IBIAS  en_hv  enb_hv rng_hv rngb_hv vbp  vbph vbpc vbn  vbnc         rastia_bias
+.include $ROOT/benches/controls.inc
 
 * ---------------------------------------------------------------- conveyor and load
 * XS is joined to X, as at the IIN pin of the top cell.
-XDUT     VDDA   0      VMID   X      X      Z      en_hv  enb_hv rng_hv rngb_hv vbp vbph vbpc rastia_ccii
-XRANGE   VDDA   0      VMID   Z      sense  rng_hv rngb_hv                                 rastia_range
+XDUT     VDDA   0      VMID   X      X      Z      en_hv  enb_hv sel5 sel5b rng1_hv rng1b_hv
++        vbp    vbph   vbpc   vbpx   vbpl                                                  rastia_ccii
+XRANGE   VDDA   0      VMID   Z      sense  sel5   sel5b  sel50  sel50b rng1_hv rng1b_hv   rastia_range
 
 * ---------------------------------------------------------------- photodiode
 * IIN is the current into X, positive for a current into the pin.

@@ -1,7 +1,7 @@
 * RASTIA DC transfer, each range
 .param rng=0 iin=0 csrc=10p idark=1
-.param ifs={rng > 0.5 ? 100u : 10u}
-.param rnom={rng > 0.5 ? 5k : 50k}
+.param ifs={rng > 1.5 ? 1u : rng > 0.5 ? 100u : 10u}
+.param rnom={rng > 1.5 ? 500k : rng > 0.5 ? 5k : 50k}
 .csparam ifs={ifs}
 .csparam rnom={rnom}
 .include $ROOT/benches/fixture.inc

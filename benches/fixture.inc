@@ -1,10 +1,9 @@
 * ==============================================================================
-* fixture.inc  RASTIA in its fixture with a static range pin
+* fixture.inc  RASTIA in its fixture with static range pins
 * ==============================================================================
 .include $ROOT/benches/fixture_base.inc
 
-* ---------------------------------------------------------------- range pin
-VRANGE   range_source 0      {rng * vddd}
-RRANGE   range_source RANGE  200
+* ---------------------------------------------------------------- range pins
+.include $ROOT/benches/range_pins.inc
 
-XDUT     VDDA VDDD 0 IIN VMID IBIAS EN RANGE VOUT rastia
+XDUT     VDDA VDDD 0 IIN VMID IBIAS EN RANGE RANGE1 VOUT rastia

@@ -1,6 +1,6 @@
 * RASTIA active supply current, 5 kOhm range
 .param rng=1 iin=0 csrc=10p idark=1
-.param ifs={rng > 0.5 ? 100u : 10u}
+.param ifs={rng > 1.5 ? 1u : rng > 0.5 ? 100u : 10u}
 .csparam ifs={ifs}
 .include $ROOT/benches/fixture.inc
 

@@ -1,12 +1,12 @@
 * RASTIA input conveyor loop gain, Tian probe between X and XS
 .param rng=0 iin=0 csrc=10p idark=1
-.param ifs={rng > 0.5 ? 100u : 10u}
+.param ifs={rng > 1.5 ? 1u : rng > 0.5 ? 100u : 10u}
 .csparam ifs={ifs}
 
 * ---------------------------------------------------------------- circuit
 * The connected blocks of the top cell, with the probe between X and XS.
 .include $ROOT/circuits/rastia.spice
-XDUT     VDDA   VDDD   0      IIN    xs     VMID   IBIAS  EN     RANGE  VOUT   VOUT   rastia_core
+XDUT     VDDA   VDDD   0      IIN    xs     VMID   IBIAS  EN     RANGE  RANGE1 VOUT   VOUT   rastia_core
 
 * Both sides of the probe start at the mid-rail, since with the loop's
 * operating point left to gmin and source stepping ss_cold at 3.6 V fails.
@@ -22,8 +22,7 @@ CLOAD    VOUT         0      5p
 IPH      0            IIN    dc {iin}
 CPD      IIN          0      {csrc}
 BDARK    IIN          0      I={idark*100p*pow(2, (temper - 27) / 8)}
-VRANGE   range_source 0      {rng * vddd}
-RRANGE   range_source RANGE  200
+.include $ROOT/benches/range_pins.inc
 VDDA     VDDA         0      {vdd}
 VDDD     VDDD         0      {vddd}
 VEN      en_source    0      {vddd}

@@ -16,8 +16,7 @@ VDDA     VDDA         0      {vdd}
 VDDD     VDDD         0      {vddd}
 VEN      en_source    0      pulse(0 {vddd} {t_rise - 1n} 2n 2n {t_fall - t_rise - 2n} 10u)
 REN      en_source    EN     200
-VRANGE   range_source 0      {rng * vddd}
-RRANGE   range_source RANGE  200
+.include $ROOT/benches/range_pins.inc
 * The reference switches with EN, as the system's bias generator does. Held
 * on in power-down it drove IBIAS far above VDDA, and the operating point
 * failed at ss_cold and 3.6 V.
@@ -28,13 +27,16 @@ RVMID    vmid_source  VMID   2
 
 * ---------------------------------------------------------------- shifters
 XLSEN    EN     VDDD   VDDA   0      en_hv  enb_hv                                         rastia_ls
-XLSRNG   RANGE  VDDD   VDDA   0      rng_hv rngb_hv                                        rastia_ls
+XLSRNG   RANGE  VDDD   VDDA   0      rng_hv  rngb_hv                                       rastia_ls
+XLSRNG1  RANGE1 VDDD   VDDA   0      rng1_hv rng1b_hv                                      rastia_ls
 
 * ---------------------------------------------------------------- loads of en_hv and enb_hv
 * The blocks are wired as in the top cell, with IIN joined to XS and VOUT to XF.
-XBIAS    VDDA   0      IBIAS  en_hv  enb_hv rng_hv rngb_hv vbp  vbph vbpc vbn  vbnc         rastia_bias
-XCCII    VDDA   0      VMID   IIN    IIN    z      en_hv   enb_hv rng_hv rngb_hv vbp vbph vbpc rastia_ccii
-XRANGE   VDDA   0      VMID   z      sense  rng_hv rngb_hv                                 rastia_range
+XBIAS    VDDA   0      IBIAS  en_hv  enb_hv  rng_hv rng1_hv rng1b_hv vbp vbph vbpc vbn vbnc
++        vbpx   vbpl   sel5   sel5b  sel50   sel50b                                        rastia_bias
+XCCII    VDDA   0      VMID   IIN    IIN    z      en_hv   enb_hv sel5 sel5b rng1_hv rng1b_hv
++        vbp    vbph   vbpc   vbpx   vbpl                                                  rastia_ccii
+XRANGE   VDDA   0      VMID   z      sense  sel5   sel5b  sel50  sel50b rng1_hv rng1b_hv   rastia_range
 XBUF     VDDA   0      sense  VOUT   VOUT   en_hv  enb_hv  vbp  vbpc vbn  vbnc             rastia_buf
 CPD      IIN    0      {csrc}
 CLOAD    VOUT   0      5p

@@ -1,6 +1,6 @@
 * RASTIA start-up from a VDDA ramp with EN high and full-scale input
 .param rng=0 iin=0 csrc=10p idark=1
-.param ifs={rng > 0.5 ? 100u : 10u}
+.param ifs={rng > 1.5 ? 1u : rng > 0.5 ? 100u : 10u}
 .param t_ramp=10u
 .csparam t_ramp={t_ramp}
 .csparam ifs={ifs}

@@ -3,7 +3,9 @@
 * model bench sets it for its own runs.
 .param rng=0 csrc=10p idark=1
 .param t_enable=2u
+.param t_stop={rng > 1.5 ? 14u : 10u}
 .csparam t_enable={t_enable}
+.csparam t_stop={t_stop}
 .include $ROOT/benches/fixture.inc
 
 VDDA     VDDA      0     {vdd}
@@ -19,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 let start = t_enable + 1n
 echo "start $&start" > wake_run_meta.txt
-tran 2n 10u
+tran 2n $&t_stop
 linearize v(vout) v(vmid)
 wrdata wake_run.txt v(vout) v(vmid)
 .endc

@@ -1,7 +1,8 @@
 * ==============================================================================
 * rastia_bias.spice  Bias lines with power-down and range scaling
 * ==============================================================================
-.subckt rastia_bias VDDA VSS IBIAS EN ENB RNG RNGB VBP VBPH VBPC VBN VBNC
+.subckt rastia_bias VDDA VSS IBIAS EN ENB RNG RNG1 RNG1B VBP VBPH VBPC VBN VBNC VBPX VBPL
++ SEL5 SEL5B SEL50 SEL50B
 
 * -------------------------------------------------------------------- reference
 * NMOS reference, two units at 10 uA
@@ -20,9 +21,40 @@ XRpc        VBP     VBPC    VSS           rhigh        w=1u    l=12.5u        $ 
 XMpc        VBP     VBPC    pref    VDDA  sg13_hv_pmos w=80u   l=1u    ng=8   $ four VBPC units
 XMp         pref    VBP     VDDA    VDDA  sg13_hv_pmos w=80u   l=2u    ng=8   $ four VBP units
 
-* ----------------------------------------------------------------- range switch
-XMrng       VBPH    RNGB    VBP     VDDA  sg13_hv_pmos w=4u    l=0.4u  ng=1   $ VBPH settles within 0.5 us
-XMrngoff    VBPH    RNG     VDDA    VDDA  sg13_hv_pmos w=2u    l=0.4u  ng=1   $ only holds VBPH at VDDA
+* ---------------------------------------------------------------- range decoder
+* RANGE1 overrides RANGE. The selects are static CMOS on VDDA, so they hold
+* in power-down, and the shifters' reset state gives the 50 kOhm range.
+XMd5p1      SEL5B   RNG     VDDA    VDDA  sg13_hv_pmos w=4u    l=0.4u  ng=1   $ NAND of RNG and RNG1B
+XMd5p2      SEL5B   RNG1B   VDDA    VDDA  sg13_hv_pmos w=4u    l=0.4u  ng=1
+XMd5n1      SEL5B   RNG     nd5     VSS   sg13_hv_nmos w=4u    l=0.45u ng=1
+XMd5n2      nd5     RNG1B   VSS     VSS   sg13_hv_nmos w=4u    l=0.45u ng=1
+XMd5ip      SEL5    SEL5B   VDDA    VDDA  sg13_hv_pmos w=4u    l=0.4u  ng=1   $ 1 pF of range switches within 10 ns
+XMd5in      SEL5    SEL5B   VSS     VSS   sg13_hv_nmos w=2u    l=0.45u ng=1
+XMd50p1     nd50    RNG     VDDA    VDDA  sg13_hv_pmos w=4u    l=0.4u  ng=1   $ NOR of RNG and RNG1
+XMd50p2     SEL50   RNG1    nd50    VDDA  sg13_hv_pmos w=4u    l=0.4u  ng=1
+XMd50n1     SEL50   RNG     VSS     VSS   sg13_hv_nmos w=1u    l=0.45u ng=1
+XMd50n2     SEL50   RNG1    VSS     VSS   sg13_hv_nmos w=1u    l=0.45u ng=1
+XMd50ip     SEL50B  SEL50   VDDA    VDDA  sg13_hv_pmos w=2u    l=0.4u  ng=1
+XMd50in     SEL50B  SEL50   VSS     VSS   sg13_hv_nmos w=1u    l=0.45u ng=1
+
+* ----------------------------------------------------------------- range switches
+XMrng       VBPH    SEL5B   VBP     VDDA  sg13_hv_pmos w=4u    l=0.4u  ng=1   $ VBPH settles within 0.5 us
+XMrngoff    VBPH    SEL5    VDDA    VDDA  sg13_hv_pmos w=2u    l=0.4u  ng=1   $ only holds VBPH at VDDA
+
+* VBPX carries the conveyor's class-A sources, which the 500 kOhm range
+* turns off. The switch stays near 100 Ohm so that VBPX follows VDDA as VBP does.
+XMx         VBPX    RNG1    VBP     VDDA  sg13_hv_pmos w=40u   l=0.4u  ng=4   $ about 100 Ohm into the 7 pF of the sources
+XMxoff      VBPX    RNG1B   VDDA    VDDA  sg13_hv_pmos w=2u    l=0.4u  ng=1   $ only holds VBPX at VDDA
+
+* ---------------------------------------------------------------- 500 kOhm level
+* A diode of the conveyor's 2 uA source geometry, fed from the VBN line, so
+* each of those sources copies its current at gm/I near 6 per volt.
+XMpl        VBPL    VBPL    VDDA    VDDA  sg13_hv_pmos w=10u   l=10u   ng=1   $ same as the 2 uA sources
+XMplc       VBPL    VBNC    npl     VSS   sg13_hv_nmos w=4u    l=1u    ng=1   $ cascode
+XMplsw      npl     RNG1    npls    VSS   sg13_hv_nmos w=2u    l=0.45u ng=1   $ 500 kOhm range only
+XMpls       npls    VBN     VSS     VSS   sg13_hv_nmos w=3.2u  l=2u    ng=1   $ 2 uA, two fifths of a VBN unit
+XMploff     VBPL    RNG1    VDDA    VDDA  sg13_hv_pmos w=1u    l=1u    ng=1   $ holds VBPL at VDDA in the other ranges
+XMploffe    VBPL    EN      VDDA    VDDA  sg13_hv_pmos w=1u    l=1u    ng=1   $ and in power-down
 
 * ---------------------------------------------------------------- wake-up boost
 * VBP and VBPC are pulled down hard until half a VBP unit outruns a 2.1 uA

@@ -1,7 +1,7 @@
 * ==============================================================================
 * rastia_ccii.spice  Super-transistor CCII input conveyor
 * ==============================================================================
-.subckt rastia_ccii VDDA VSS Y X XS Z EN ENB RNG RNGB VBP VBPH VBPC
+.subckt rastia_ccii VDDA VSS Y X XS Z EN ENB RNG RNGB RNG1 RNG1B VBP VBPH VBPC VBPX VBPL
 
 * ---------------------------------------------------------------- replica and super transistor
 * The kit's LVS can not connect an isolbox ring, so M1, MA1 and MA2 keep
@@ -38,14 +38,20 @@ XTGGP    G      RNGB   GH     VDDA   sg13_hv_pmos w=8u   l=0.4u        $ gate sw
 XOFFGH   GH     RNGB   VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ holds MA1H off in the low range
 XOFFDH   DH     RNG    VDDA   VDDA   sg13_hv_pmos w=1u   l=1u          $ parks DH at VDDA in the low range
 
-XPG      G      VBP    VDDA   VDDA   sg13_hv_pmos w=180u l=4u  ng=18   $ 21 uA at tt, no cascode for headroom
-XPA      A      VBP    VDDA   VDDA   sg13_hv_pmos w=180u l=4u  ng=18   $ 720 um2 for matching against XPZ
+XPG      G      VBPX   VDDA   VDDA   sg13_hv_pmos w=180u l=4u  ng=18   $ 21 uA at tt, no cascode for headroom
+XPA      A      VBPX   VDDA   VDDA   sg13_hv_pmos w=180u l=4u  ng=18   $ 720 um2 for matching against XPZ
 XPB      B      VBP    VDDA   VDDA   sg13_hv_pmos w=40u  l=2u  ng=4    $ 10 uA, gm of MA2 sets the second pole
 
 * A collapse of A, when X falls below Y, drags B down through the Miller
 * capacitor and leaves MA3 on while XPB alone recharges it. XBCL returns B
 * within about 0.1 us and carries under 1 uA in operation.
 XBCL     B      B      VDDA   VDDA   sg13_hv_pmos w=4u   l=1u          $ a sixtieth of MA3's W/L
+
+* ---------------------------------------------------------------- 500 kOhm class-A sources
+* In the 500 kOhm range VBPX turns XPG, XPA and XPZ off and these carry
+* about 2 uA at gm/I near 6 per volt, which keeps their mismatch under 0.4%.
+XPGL     G      VBPL   VDDA   VDDA   sg13_hv_pmos w=10u  l=10u         $ replica branch at the same density
+XPAL     A      VBPL   VDDA   VDDA   sg13_hv_pmos w=10u  l=10u         $ matched to XPZL
 
 * ---------------------------------------------------------------- compensation
 * Miller capacitor across MA2 with a series zero resistor. The zero near
@@ -76,9 +82,13 @@ XCV      NZ     VDDA                 cap_cmim w=11.6u l=11.6u          $ 0.2 pF,
 * its gate area would put a slow pole on M if a matched diode set it. MD is
 * therefore a short wide diode that need not match, carrying about five
 * times the mirror's current, so that the loop alone sets the X current.
-XMD      M      M      VSS    VSS    sg13_hv_nmos w=30u  l=2u  ng=3    $ fast diode, 100 uA at tt and zero input
-XMN4     NX     M      VSS    VSS    sg13_hv_nmos w=24u  l=8u  ng=3    $ X side, 192 um2, strong inversion at 21 uA
-XMN5     NZ     M      VSS    VSS    sg13_hv_nmos w=24u  l=8u  ng=3    $ Z side, matched to MN4
+XMD      M      M      SD     VSS    sg13_hv_nmos w=30u  l=2u  ng=3    $ fast diode, 100 uA at tt and zero input
+XSWD     SD     RNG1B  VSS    VSS    sg13_hv_nmos w=20u  l=0.45u ng=2  $ off in the 500 kOhm range, a few mV at 100 uA
+XMN4     NX     M0     VSS    VSS    sg13_hv_nmos w=24u  l=8u  ng=3    $ X side, 192 um2, strong inversion at 21 uA
+XMN5     NZ     M0     VSS    VSS    sg13_hv_nmos w=24u  l=8u  ng=3    $ Z side, matched to MN4
+XTG0N    M      RNG1B  M0     VSS    sg13_hv_nmos w=4u   l=0.45u       $ gate switch
+XTG0P    M      RNG1   M0     VDDA   sg13_hv_pmos w=8u   l=0.4u        $ gate switch
+XOFFM0   M0     RNG1   VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ holds the pair off in the 500 kOhm range
 XMN2     X      VCN    NX     VSS    sg13_hv_nmos w=72u  l=0.5u ng=8   $ X cascode, low Vov
 XMN3     Z      VCN    NZ     VSS    sg13_hv_nmos w=72u  l=0.5u ng=8   $ Z cascode, same as MN2
 
@@ -89,6 +99,22 @@ XMN5H    NZ     MH     VSS    VSS    sg13_hv_nmos w=48u  l=2u  ng=6    $ Z side,
 XTGMN    M      RNG    MH     VSS    sg13_hv_nmos w=4u   l=0.45u       $ gate switch
 XTGMP    M      RNGB   MH     VDDA   sg13_hv_pmos w=8u   l=0.4u        $ gate switch
 XOFFMH   MH     RNGB   VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ holds the segments off in the low range
+
+* The 500 kOhm range runs its own pair at 2 uA and gm/I near 6 per volt, so
+* its share of the offset stays near 0.4%. Each device is a stack of three
+* to keep L within the model's 10 um. Its diode MDL sets M at that pair's
+* level, where MD would run far above it.
+XMN4La   NX     ML     NXL1   VSS    sg13_hv_nmos w=7u   l=9.33u       $ X side, 7u/28u in all
+XMN4Lb   NXL1   ML     NXL2   VSS    sg13_hv_nmos w=7u   l=9.33u
+XMN4Lc   NXL2   ML     VSS    VSS    sg13_hv_nmos w=7u   l=9.33u
+XMN5La   NZ     ML     NZL1   VSS    sg13_hv_nmos w=7u   l=9.33u       $ Z side, matched to MN4L
+XMN5Lb   NZL1   ML     NZL2   VSS    sg13_hv_nmos w=7u   l=9.33u
+XMN5Lc   NZL2   ML     VSS    VSS    sg13_hv_nmos w=7u   l=9.33u
+XTGLN    M      RNG1   ML     VSS    sg13_hv_nmos w=4u   l=0.45u       $ gate switch
+XTGLP    M      RNG1B  ML     VDDA   sg13_hv_pmos w=8u   l=0.4u        $ gate switch
+XOFFML   ML     RNG1B  VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ holds the pair off in the other ranges
+XMDL     M      M      SDL    VSS    sg13_hv_nmos w=5u   l=4u          $ fast diode of the 500 kOhm range, about 10 uA
+XSWDL    SDL    RNG1   VSS    VSS    sg13_hv_nmos w=2u   l=0.45u       $ 500 kOhm range only
 
 * ---------------------------------------------------------------- mirror cascode bias
 * VCN sits one wide-device Vgs above a cascode copy, so NX and NZ rest near
@@ -105,7 +131,8 @@ XMSM     SS     SS     VSS    VSS    sg13_hv_nmos w=40u  l=1u  ng=4    $ wide, V
 * 0.27 V under VDDA and XPA works near triode, where its current follows
 * VDDA. The cascode's gate is on Y and its Vsg is close to M1's Vgs, so PZ
 * rests near A and XPZ follows VDDA as XPA does.
-XPZ      PZ     VBP    VDDA   VDDA   sg13_hv_pmos w=180u l=4u  ng=18   $ matches XPA
+XPZ      PZ     VBPX   VDDA   VDDA   sg13_hv_pmos w=180u l=4u  ng=18   $ matches XPA
+XPZL     PZ     VBPL   VDDA   VDDA   sg13_hv_pmos w=10u  l=10u         $ matches XPAL
 XPZC     Z      Y      PZ     VDDA   sg13_hv_pmos w=20u  l=1u  ng=2    $ cascode, its Vsg puts PZ near A
 
 * ---------------------------------------------------------------- power-down
@@ -122,5 +149,13 @@ XOFFB    B      EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=1u          $ long L 
 XOFFM    M      ENB    VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ long L for leakage
 XOFFC    VCN    ENB    VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ long L for leakage
 XOFFD    DH     EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=1u          $ gate of MPH and MPZH
+
+* ---------------------------------------------------------------- catch clamp
+* Light beyond the class-A current of the 500 kOhm range turns the mirror
+* off, and X would fall until its junctions conduct. XCATCH sources current
+* into X once X is one threshold below Y, so a step to a lower range starts
+* from X near VMID. It is off in every range's normal swing.
+XCATCH   CD     Y      X      VSS    sg13_hv_nmos w=10u  l=1u          $ 100 uA with X about 1.1 V below Y
+XCATS    CD     ENB    VDDA   VDDA   sg13_hv_pmos w=20u  l=0.5u ng=2   $ on only while EN is high
 
 .ends rastia_ccii

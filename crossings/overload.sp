@@ -1,6 +1,6 @@
 * RASTIA recovery from a 2x full-scale input, each range
 .param rng=0 iin=0 csrc=10p idark=1
-.param ifs={rng > 0.5 ? 100u : 10u}
+.param ifs={rng > 1.5 ? 1u : rng > 0.5 ? 100u : 10u}
 .param t_step=5u sign=1
 .csparam t_step={t_step}
 .include $ROOT/benches/fixture.inc

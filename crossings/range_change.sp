@@ -14,13 +14,14 @@ BDARK    pd           0      I={idark*100p*pow(2, (temper - 27) / 8)}
 VPIN     pd           IIN    0
 VRANGE   range_source 0      pwl(0 {first * vddd} {t_change} {first * vddd} {t_change + 2n} {(1 - first) * vddd})
 RRANGE   range_source RANGE  200
+RRANGE1  RANGE1       0      200
 VDDA     VDDA         0      {vdd}
 VDDD     VDDD         0      {vddd}
 VEN      en_source    0      {vddd}
 REN      en_source    EN     200
 IREF     0            IBIAS  10u
 RREF     IBIAS        0      10Meg
-XDUT     VDDA VDDD 0 IIN VMID IBIAS EN RANGE VOUT rastia
+XDUT     VDDA VDDD 0 IIN VMID IBIAS EN RANGE RANGE1 VOUT rastia
 
 * Run 1 goes from the 5 kOhm to the 50 kOhm range at -10 uA, and run 2 the
 * other way at -100 uA, so each run ends at full scale in its new range.

@@ -24,8 +24,28 @@ XMsinkc     nmosHV  32    1     4   VBPC     VBNC    nsink
 XMsink      nmosHV  32    2     4   nsink    VBN     VSS
 XMpc        pmosHV  80    1     8   VBP      VBPC    pref
 XMp         pmosHV  80    2     8   pref     VBP     VDDA
-XMrng       pmosHV  4     0.4   1   VBPH     RNGB    VBP
-XMrngoff    pmosHV  2     0.4   1   VBPH     RNG     VDDA
+XMd5p1      pmosHV  4     0.4   1   SEL5B    RNG     VDDA
+XMd5p2      pmosHV  4     0.4   1   SEL5B    RNG1B   VDDA
+XMd5n1      nmosHV  4     0.45  1   SEL5B    RNG     nd5
+XMd5n2      nmosHV  4     0.45  1   nd5      RNG1B   VSS
+XMd5ip      pmosHV  4     0.4   1   SEL5     SEL5B   VDDA
+XMd5in      nmosHV  2     0.45  1   SEL5     SEL5B   VSS
+XMd50p1     pmosHV  4     0.4   1   nd50     RNG     VDDA
+XMd50p2     pmosHV  4     0.4   1   SEL50    RNG1    nd50
+XMd50n1     nmosHV  1     0.45  1   SEL50    RNG     VSS
+XMd50n2     nmosHV  1     0.45  1   SEL50    RNG1    VSS
+XMd50ip     pmosHV  2     0.4   1   SEL50B   SEL50   VDDA
+XMd50in     nmosHV  1     0.45  1   SEL50B   SEL50   VSS
+XMrng       pmosHV  4     0.4   1   VBPH     SEL5B   VBP
+XMrngoff    pmosHV  2     0.4   1   VBPH     SEL5    VDDA
+XMx         pmosHV  40    0.4   4   VBPX     RNG1    VBP
+XMxoff      pmosHV  2     0.4   1   VBPX     RNG1B   VDDA
+XMpl        pmosHV  10    10    1   VBPL     VBPL    VDDA
+XMplc       nmosHV  4     1     1   VBPL     VBNC    npl
+XMplsw      nmosHV  2     0.45  1   npl      RNG1    npls
+XMpls       nmosHV  3.2   2     1   npls     VBN     VSS
+XMploff     pmosHV  1     1     1   VBPL     RNG1    VDDA
+XMploffe    pmosHV  1     1     1   VBPL     EN      VDDA
 XMsense     pmosHV  10    2     1   sense    VBP     VDDA
 XMsenseld   nmosHV  3.4   2     1   sense    VBN     VSS
 XMboost     pmosHV  4     0.4   1   VBP      sense   boost
@@ -52,7 +72,8 @@ XRrefc  rhigh  1  25    0  VBNC  VBN
 XRpc    rhigh  1  12.5  0  VBP   VBPC
 """
 
-PORTS = "VDDA VSS IBIAS EN ENB RNG RNGB VBP VBPH VBPC VBN VBNC".split()
+PORTS = ("VDDA VSS IBIAS EN ENB RNG RNG1 RNG1B VBP VBPH VBPC VBN VBNC VBPX VBPL"
+         " SEL5 SEL5B SEL50 SEL50B").split()
 SUPPLY = {"nmosHV": "VSS", "pmosHV": "VDDA"}
 OUTPUT = "build/gds/rastia_bias.gds"
 
@@ -60,14 +81,20 @@ OUTPUT = "build/gds/rastia_bias.gds"
 # Bands from the bottom up. NAME is one finger, NAME*N is N fingers in one
 # PCell and (NAME) is a one-finger dummy of that device. Each reference is
 # interdigitated with the mirrors that copy it, with dummies at both ends.
+# LOWER/UPPER lays resistor UPPER over resistor LOWER. The range decoder
+# takes the left of the third and fourth bands, and XMpl sits over the
+# 500 kOhm sink at their right.
 BANDS = [
-    ("nmosHV", "(XMref) XMsink XMref XMsink XMnsense XMsenseld XMsink XMref XMsink (XMref)"),
+    ("nmosHV", "(XMref) XMsink XMref XMsink XMnsense XMsenseld XMsink XMref XMsink (XMref)"
+               "  XMoffn XMoffsns"),
     ("nmosHV", "(XMrefc) XMsinkc XMrefc XMsinkc XMsinkc XMrefc XMsinkc (XMrefc)"
-               "  XMrefen XMnboost XMnboostc"),
-    ("nmosHV", "XMoffn XMoffnc XMoffsns XMboostlim XMboostlc  XRpc"),
-    ("pmosHV", "(XMp) XMp*2 XMp*2 XMsense XMnpull XMp*2 XMp*2 (XMp)"),
-    ("pmosHV", "(XMpc) XMpc*4 XMpc*4 (XMpc)  XMrng XMrngoff XMboost XMboostc XMoffp"),
-    ("pmosHV", "XMoffpc XMoffnsns XMnboostl XMnboostlc  XRrefc"),
+               "  XMrefen XMnboost XMnboostc XMoffnc"),
+    ("nmosHV", "XMd5n1 XMd5n2 XMd5in XMd50n1 XMd50n2 XMd50in"
+               "  XMboostlim XMboostlc  XMplc XMplsw XMpls"),
+    ("pmosHV", "XMd5p1 XMd5p2 XMd5ip XMd50p1 XMd50p2 XMd50ip  XMploff XMploffe XMpl"),
+    ("pmosHV", "(XMp) XMp*2 XMp*2 XMsense XMnpull XMp*2 XMp*2 (XMp)  XMoffp"),
+    ("pmosHV", "(XMpc) XMpc*4 XMpc*4 (XMpc)  XMx*4 XMxoff XMrng XMrngoff XMboost XMboostc"),
+    ("pmosHV", "XMoffpc XMoffnsns XMnboostl XMnboostlc  XRrefc/XRpc"),
 ]
 
 # ---------------------------------------------------------------- drawing rules
@@ -81,6 +108,8 @@ RAIL_WIDTH   = 1.0    # supply tracks
 RAIL_SPINE   = 1.6    # supply spines
 NARROW       = 1.0    # fingers below this get their strips above the active
 PASSIVE_GAP  = 1.2    # from the well's or tie's end to a resistor
+STACK_SHIFT  = 2.0    # a resistor over another, along x
+STACK_GAP    = 1.0    # and across
 
 
 DEVICES = read_table(DEVICES_TABLE)
@@ -119,6 +148,7 @@ class Resistor:
         self.device, self.kind = name, spec["kind"]
         self.w, self.l, self.b = float(spec["w"]), float(spec["l"]), int(spec["b"])
         self.nets = [spec["plus"], spec["minus"]]
+        self.stacked = False
 
 
 def draw_narrow(unit, x, y):
@@ -148,15 +178,27 @@ def draw_narrow(unit, x, y):
     return strips
 
 
-def draw_lying_resistor(unit, x, y):
-    """Place a resistor PCell turned a quarter anticlockwise, its body along x from (x, y).
+def lying_resistor(unit, x):
+    """A resistor PCell turned a quarter anticlockwise, its body along x from x.
 
-    Each end pad gets a Metal2 landing. Return the landings by net and the
-    resistor's outline.
+    Return the cell, the shift that places it with its bottom at y = 0, the
+    x of each end pad's landing by net and the resistor's length along x.
     """
     cell = drawing.layout.create_cell(unit.kind, "SG13_dev", {"w": um(unit.w), "l": um(unit.l), "b": unit.b})
     extent = cell.dbbox()
-    shift = db.DVector(x + extent.top, y - extent.left)
+    shift = db.DVector(x + extent.top, -extent.left)
+    pads = sorted(boxes(cell, "Metal1"), key=lambda box: box.bottom)
+    columns = {net: shift.x - pad.center().y for net, pad in zip(unit.nets, pads)}
+    return cell, shift, columns, extent.height()
+
+
+def draw_lying_resistor(unit, x, y):
+    """Place a lying resistor at (x, y); return its landings by net and its top.
+
+    Each end pad gets a Metal2 landing.
+    """
+    cell, shift, _, _ = lying_resistor(unit, x)
+    shift += db.DVector(0, y)
     drawing.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DTrans.R90, shift)))
     pads = sorted(boxes(cell, "Metal1"), key=lambda box: box.bottom)
     landings = {}
@@ -165,11 +207,19 @@ def draw_lying_resistor(unit, x, y):
         cut("Metal1", column, level)
         rect("Metal2", column - 0.15, level - 0.3, column + 0.15, level + 0.3)
         landings[net] = (column, level)
-    return landings, db.DBox(x, y, x + extent.height(), y + extent.width())
+    return landings, y + cell.dbbox().width()
 
 
 def parse(words):
-    return [Resistor(word) if word in RESISTORS else Mos(word) for word in words.split()]
+    units = []
+    for word in words.split():
+        if "/" in word:
+            lower, upper = (Resistor(name) for name in word.split("/"))
+            upper.stacked = True
+            units += [lower, upper]
+        else:
+            units.append(Resistor(word) if word in RESISTORS else Mos(word))
+    return units
 
 
 def check_placed(bands):
@@ -185,75 +235,142 @@ def check_placed(bands):
 
 
 # ---------------------------------------------------------------- bands
-# Below every band runs a channel of Metal4 tracks, one for each of its
-# nets. Metal3 drops join the Metal2 strips of a unit to its tracks, and
-# Metal5 spines join a net's tracks across the bands.
-channels = {}        # net -> [[y, width, xs], ...]
+# Below every band runs a channel of Metal4 tracks. Nets whose spans do not
+# overlap share a track. Metal3 drops join the Metal2 strips of a unit to its
+# track, and Metal5 spines join a net's tracks across the bands.
+class Band:
+    """The units of one band placed along x, with the columns of their drops."""
 
+    def __init__(self, kind, units):
+        self.kind, self.units, self.supply = kind, units, SUPPLY[kind]
+        self.places = []
+        self.columns = {}
+        x = 0.0
+        for unit in units:
+            if isinstance(unit, Mos):
+                self.places.append((unit, x, 0.0))
+                for index, net in enumerate(unit.nets):
+                    self.columns.setdefault(net, []).append(x + 0.5 + index * SLOT)
+                x += unit.footprint + GAP
+        self.mos_right = x - GAP
+        self.columns.setdefault(self.supply, []).extend([-1.5, self.mos_right + 1.5])
 
-def draw_band(kind, units, base):
-    """Draw one band over the channel at `base`; return the next band's base."""
-    supply = SUPPLY[kind]
-    nets = {net for unit in units for net in unit.nets} | {supply}
-    order = sorted(nets, key=lambda net: (net != supply, net))
+        x = self.mos_right + 3.5 + PASSIVE_GAP
+        lower = None
+        for unit in units:
+            if isinstance(unit, Resistor):
+                if unit.stacked:
+                    # Set in from the one below, so that the two pairs of drops never share a column.
+                    start, rise = lower[0] + STACK_SHIFT, lower[1]
+                else:
+                    start, rise = x, 0.0
+                cell, _, columns, length = lying_resistor(unit, start)
+                self.places.append((unit, start, rise))
+                for net, column in columns.items():
+                    self.columns.setdefault(net, []).append(column)
+                lower = (start, rise + cell.dbbox().width() + STACK_GAP)
+                x = max(x, start + length + GAP)
+        self.spines = {}
+        self.rows = {}
 
-    track = {}
-    level = base + 0.3
-    for net in order:
-        width = RAIL_WIDTH if net == supply else TRACK_WIDTH
-        track[net] = [level + width / 2, width, []]
-        level += width + TRACK_SPACE
-    tie = level + 0.9
-    active = level + 3.7
+    def span(self, net):
+        xs = self.columns[net] + ([self.spines[net]] if net in self.spines else [])
+        return min(xs) - 0.5, max(xs) + 0.5
 
-    # devices, then resistors beyond the tie and the well
-    x = 0.0
-    drops = []
-    for unit in units:
-        if isinstance(unit, Mos):
-            strips = unit.draw(x, active)
-            for index, net in enumerate(unit.nets):
-                drops.append((x + 0.5 + index * SLOT, net, [(low + high) / 2 for low, high in strips[net]]))
-            x += unit.footprint + GAP
-    mos_right = x - GAP
-    tallest = max(unit.height for unit in units if isinstance(unit, Mos))
+    def pack(self):
+        """Give every net a track, the supply's alone at the bottom; return the tracks by net and their count."""
+        tracks = [[self.span(self.supply)]]
+        place_of = {self.supply: 0}
+        signals = sorted((net for net in self.columns if net != self.supply), key=self.span)
+        for net in signals:
+            left, right = self.span(net)
+            for index, track in enumerate(tracks[1:], 1):
+                if track[-1][1] + TRACK_SPACE + 0.2 <= left:
+                    break
+            else:
+                index = len(tracks)
+                tracks.append([])
+            tracks[index].append((left, right))
+            place_of[net] = index
+        return place_of, len(tracks)
 
-    band_top = active + tallest
-    x = mos_right + 3.5 + PASSIVE_GAP
-    for unit in units:
-        if isinstance(unit, Resistor):
-            landings, outline = draw_lying_resistor(unit, x, active)
-            for net, (column, level) in landings.items():
-                drops.append((column, net, [level]))
-            x = outline.right + GAP
-            band_top = max(band_top, outline.top)
+    def draw(self, base):
+        """Draw the band over its channel at `base`; return the next band's base."""
+        place_of, count = self.pack()
+        levels = []
+        level = base + 0.3
+        for index in range(count):
+            width = RAIL_WIDTH if index == 0 else TRACK_WIDTH
+            levels.append((level + width / 2, width))
+            level += width + TRACK_SPACE
+        for net, index in place_of.items():
+            self.rows[net] = [levels[index][0], levels[index][1], []]
+        tie = level + 0.9
+        active = level + 3.7
 
-    for column, net, levels in drops:
-        drop(column, track[net], max(levels), levels)
-    draw_tie(kind, mos_right, tie, track[supply])
+        # devices, then resistors beyond the tie and the well
+        drops = []
+        band_top = active
+        for unit, x, rise in self.places:
+            if isinstance(unit, Mos):
+                strips = unit.draw(x, active)
+                for index, net in enumerate(unit.nets):
+                    drops.append((x + 0.5 + index * SLOT, net, [(low + high) / 2 for low, high in strips[net]]))
+                band_top = max(band_top, active + unit.height)
+            else:
+                landings, top = draw_lying_resistor(unit, x, active + rise)
+                for net, (column, level) in landings.items():
+                    drops.append((column, net, [level]))
+                band_top = max(band_top, top)
+        tallest = max(unit.height for unit in self.units if isinstance(unit, Mos))
 
-    rect("ThickGateOx", -0.8, active - 1.0, mos_right + 0.8, active + tallest + 0.7)
-    if kind == "pmosHV":
-        rect("NWell", -3.5, tie - 0.8, mos_right + 3.5, active + tallest + 1.0)
+        for column, net, levels in drops:
+            drop(column, self.rows[net], max(levels), levels)
+        draw_tie(self.kind, self.mos_right, tie, self.rows[self.supply])
 
-    for net, row in track.items():
-        channels.setdefault(net, []).append(row)
-    return band_top + 1.5
+        rect("ThickGateOx", -0.8, active - 1.0, self.mos_right + 0.8, active + tallest + 0.7)
+        if self.kind == "pmosHV":
+            rect("NWell", -3.5, tie - 0.8, self.mos_right + 3.5, active + tallest + 1.0)
+        return band_top + 1.5
+
+    def draw_tracks(self):
+        for net, (y, width, xs) in self.rows.items():
+            left, right = self.span(net)
+            rect("Metal4", left, y - width / 2, right, y + width / 2)
 
 
 # ---------------------------------------------------------------- spines
-def draw_spines():
-    """A Metal5 spine for every port and every net used in more than one band."""
-    nets = [net for net in channels if net in PORTS or len(channels[net]) > 1]
-    nets.sort(key=lambda net: (net not in SUPPLY.values(), net))
-    right = max(x for rows in channels.values() for _, _, xs in rows for x in xs)
-    free = [index * SPINE_PITCH for index in range(int(right / SPINE_PITCH) + len(nets) + 1)]
+def plan_spines(bands):
+    """Give a Metal5 spine to every port and every net used in more than one band.
 
+    Spines whose bands do not overlap share a slot.
+    """
+    reach = {}
+    for index, band in enumerate(bands):
+        for net in band.columns:
+            low, high = reach.get(net, (index, index))
+            reach[net] = (min(low, index), max(high, index))
+    nets = [net for net in reach if net in PORTS or reach[net][0] != reach[net][1]]
+    nets.sort(key=lambda net: (net not in SUPPLY.values(), reach[net][0] - reach[net][1], net))
+
+    right = max(band.mos_right for band in bands)
+    taken = {index * SPINE_PITCH: [] for index in range(int(right / SPINE_PITCH) + len(nets) + 1)}
     for net in nets:
-        rows = channels[net]
-        columns = sorted(x for _, _, xs in rows for x in xs)
+        low, high = reach[net]
+        columns = sorted(x for band in bands for x in band.columns.get(net, []))
+        free = [slot for slot, spans in taken.items()
+                if all(high < other_low or low > other_high for other_low, other_high in spans)]
         slot = min(free, key=lambda slot: abs(slot - columns[len(columns) // 2]))
-        free.remove(slot)
+        taken[slot].append((low, high))
+        for band in bands[low:high + 1]:
+            if net in band.columns:
+                band.spines[net] = slot
+
+
+def draw_spines(bands):
+    nets = {net: slot for band in bands for net, slot in band.spines.items()}
+    for net, slot in nets.items():
+        rows = [band.rows[net] for band in bands if net in band.spines]
         if net in SUPPLY.values():
             width, offsets = RAIL_SPINE, (-0.4, 0.4)
         else:
@@ -262,30 +379,28 @@ def draw_spines():
         levels = [y for y, _, _ in rows]
         low, high = min(levels), max(max(levels), min(levels) + 2.0)
         rect("Metal5", slot - width / 2, low - 0.6, slot + width / 2, high + 0.6)
-        for y, track_width, xs in rows:
-            xs.append(slot)
+        for y, track_width, _ in rows:
             for dx in offsets:
                 for dy in ((-0.22, 0.22) if track_width > 0.9 else (0.0,)):
                     cut("Metal4", slot + dx, y + dy)
         if net in PORTS:
             label(net, slot, (low + high) / 2)
 
-    for rows in channels.values():
-        for y, width, xs in rows:
-            rect("Metal4", min(xs) - 0.5, y - width / 2, max(xs) + 0.5, y + width / 2)
-
 
 # ---------------------------------------------------------------- build
 top = begin("rastia_bias")
-bands = [(kind, parse(words)) for kind, words in BANDS]
-check_placed(bands)
-
-base = 0.0
-for kind, units in bands:
-    base = draw_band(kind, units, base)
-missing = [net for net in PORTS if net not in channels]
+parsed = [(kind, parse(words)) for kind, words in BANDS]
+check_placed(parsed)
+bands = [Band(kind, units) for kind, units in parsed]
+missing = [net for net in PORTS if not any(net in band.columns for band in bands)]
 if missing:
     raise SystemExit(f"ports with no device: {missing}")
-draw_spines()
+plan_spines(bands)
+
+base = 0.0
+for band in bands:
+    base = band.draw(base)
+    band.draw_tracks()
+draw_spines(bands)
 
 finish(OUTPUT)

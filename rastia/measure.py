@@ -272,6 +272,24 @@ def bench_range_change(folder):
     return _settling_bench(folder, "range", "t_settle_us")
 
 
+def bench_rerange(folder):
+    return _settling_bench(folder, "rerange", "t_rerange_us")
+
+
+def bench_ratio(folder):
+    """Transimpedance of the 500 kOhm range over ten times the 50 kOhm range's."""
+    slopes = {}
+    for stem in ("ratio_50k", "ratio_500k"):
+        table = read_table(os.path.join(folder, stem + ".txt"))
+        slopes[stem] = transimpedance(column(table, "iin_total"), column(table, "v(vout)"))
+    ratio = slopes["ratio_500k"] / (10 * slopes["ratio_50k"])
+    return {
+        "rt_50k_kohm": slopes["ratio_50k"] / 1e3,
+        "rt_500k_kohm": slopes["ratio_500k"] / 1e3,
+        "ratio_error_pct": 100 * abs(ratio - 1),
+    }
+
+
 BENCHES = {
     "dc": bench_dc,
     "ac": bench_ac,
@@ -282,6 +300,8 @@ BENCHES = {
     "startup": bench_startup,
     "overload": bench_overload,
     "range_change": bench_range_change,
+    "rerange": bench_rerange,
+    "ratio": bench_ratio,
 }
 
 

@@ -1,5 +1,5 @@
 * RASTIA model block run, input conveyor with Z held by a source
-.param ifs={rng > 0.5 ? 100u : 10u}
+.param ifs={rng > 1.5 ? 1u : rng > 0.5 ? 100u : 10u}
 .csparam ifs={ifs}
 .csparam vz_1={vz_1}
 .csparam vz_2=0
@@ -13,7 +13,8 @@ IREF     0            IBIAS  10u
 * current, so the Z output impedance is taken apart from the transfer. For
 * the AC runs at -FS and +FS it holds Z where the range network puts it
 * (vz_1 and vz_3, from the range network's own run).
-XDUT     VDDB   0      VMID   X      X      Z      en_hv  enb_hv rng_hv rngb_hv vbp vbph vbpc rastia_ccii
+XDUT     VDDB   0      VMID   X      X      Z      en_hv  enb_hv sel5 sel5b rng1_hv rng1b_hv
++        vbp    vbph   vbpc   vbpx   vbpl                                                  rastia_ccii
 VZ       Z      VMID   dc 0 ac 0
 IIN      0      X      dc 0 ac 1
 

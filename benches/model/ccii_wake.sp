@@ -6,8 +6,9 @@ IREF     0            IBIAS  pwl(0 0 {t_enable} 0 {t_enable + 2n} 10u)
 
 * The range network loads Z as in the whole circuit, because Z slews and
 * overshoots on its own node capacitance while the conveyor wakes.
-XDUT     VDDB   0      VMID   X      X      Z      en_hv  enb_hv rng_hv rngb_hv vbp vbph vbpc rastia_ccii
-XRANGE   VDDB   0      VMID   Z      SENSE  rng_hv rngb_hv                                 rastia_range
+XDUT     VDDB   0      VMID   X      X      Z      en_hv  enb_hv sel5 sel5b rng1_hv rng1b_hv
++        vbp    vbph   vbpc   vbpx   vbpl                                                  rastia_ccii
+XRANGE   VDDB   0      VMID   Z      SENSE  sel5   sel5b  sel50  sel50b rng1_hv rng1b_hv   rastia_range
 IIN      0      X      {iin}
 CPD      X      0      10p
 

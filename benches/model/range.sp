@@ -1,5 +1,5 @@
 * RASTIA model block run, range network driven at Z
-.param ifs={rng > 0.5 ? 100u : 10u}
+.param ifs={rng > 1.5 ? 1u : rng > 0.5 ? 100u : 10u}
 .csparam ifs={ifs}
 .include $ROOT/benches/model/blocks.inc
 VEN      en_source    0      {vddd}
@@ -8,7 +8,7 @@ IREF     0            IBIAS  10u
 * IZ is the conveyed current, drawn out of Z as the conveyor does for a
 * positive input. SENSE is left open, since the buffer's Y is taken from
 * its own run.
-XDUT     VDDB   0      VMID   Z      SENSE  rng_hv rngb_hv                                 rastia_range
+XDUT     VDDB   0      VMID   Z      SENSE  sel5   sel5b  sel50  sel50b rng1_hv rng1b_hv   rastia_range
 IZ       Z      0      dc 0 ac 1
 
 .control
