@@ -3,7 +3,7 @@
 # ==============================================================================
 CONFIGS   := $(wildcard signoff/*.toml)
 CONFIG    := signoff/rastia.toml
-BENCHES   := dc ac zin loop bufloop wake startup idd pd offset noise psrr burst model
+BENCHES   := dc ac zin loop bufloop wake startup idd pd offset noise psrr burst ratio rerange autorange model
 PYTHON    ?= python3
 PDK_ROOT  ?= /opt/pdk
 KLAYOUT   := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
@@ -97,7 +97,7 @@ pending:
 # misses too, into build/crossings.
 crossings: $(GDS)
 	@mkdir -p build/crossings; status=0; \
-	signoff sim $(CROSSINGS) dc ac zin loop bufloop wake startup idd pd noise psrr \
+	signoff sim $(CROSSINGS) dc ac zin loop bufloop wake startup idd pd noise psrr rerange ratio \
 	    --corner $(CROSS_AT) --samples 0 --out build/crossings/benches \
 	    > build/crossings/benches.log 2>&1 || status=1; \
 	for cell in $(CELLS); do \

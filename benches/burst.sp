@@ -10,9 +10,14 @@ VDDD     VDDD      0     {vddd}
 
 * ---------------------------------------------------------------- controller
 .model burst_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/burst_ctrl.vvp"]
-* A wake time of zero selects the controller's default of 60 cycles.
-ACTRL    [clk rst_n req range_sel done zero zero zero zero zero zero zero zero]
-+        [en_logic range_logic ready_logic] burst_ctrl
+* Manual mode with one range and no re-range step. Every count takes its
+* default because the wrapper ties it to zero, and the code and thresholds
+* are held at zero.
+ACTRL    [clk rst_n req select1 select0 done zero zero zero zero
++         zero zero zero zero zero zero zero zero zero zero zero zero
++         zero zero zero zero zero zero zero zero zero zero zero zero
++         zero zero zero zero zero zero zero zero zero zero]
++        [en_logic range1_logic range0_logic ready_logic steps1 steps0] burst_ctrl
 
 * ---------------------------------------------------------------- clock, reset and request
 * The clock rises at 25 ns + k * 50 ns, so the inputs change on whole
@@ -20,8 +25,10 @@ ACTRL    [clk rst_n req range_sel done zero zero zero zero zero zero zero zero]
 ACLOCK   0              clk    clock
 VRESET   reset_source   0      pwl(0 0 200n 0 201n 1)
 VREQUEST request_source 0      pwl(0 0 {t_request} 0 {t_request + 1n} 1 {t_request + 100n} 1 {t_request + 101n} 0)
-VSELECT  select_source  0      {rng}
-AINPUTS  [reset_source request_source select_source 0] [rst_n req range_sel zero] logic_in
+VSELECT1 select1_source 0      {rng > 1.5 ? 1 : 0}
+VSELECT0 select0_source 0      {abs(rng - 1) < 0.5 ? 1 : 0}
+AINPUTS  [reset_source request_source select1_source select0_source 0]
++        [rst_n req select1 select0 zero] logic_in
 
 .model clock     d_osc       cntl_array=[-1 1] freq_array=[20Meg 20Meg] duty_cycle=0.5 init_phase=0
 +                            rise_delay=1n fall_delay=1n
@@ -32,16 +39,17 @@ AINPUTS  [reset_source request_source select_source 0] [rst_n req range_sel zero
 ADONE    ready_logic    done   conversion
 .model conversion d_buffer   rise_delay={t_convert} fall_delay={t_convert}
 
-* ---------------------------------------------------------------- EN, RANGE and bias
-AOUTPUTS [en_logic range_logic] [en_drive range_drive] logic_out
+* ---------------------------------------------------------------- EN, RANGE, RANGE1 and bias
+AOUTPUTS [en_logic range1_logic range0_logic] [en_drive range1_drive range0_drive] logic_out
 REN      en_drive       EN     200
-RRANGE   range_drive    RANGE  200
+RRANGE1  range1_drive   RANGE1 200
+RRANGE   range0_drive   RANGE  200
 GREF     0              IBIAS  en_drive 0 {10u / vddd}
 RREF     IBIAS          0      10Meg
 
 .model logic_out dac_bridge  out_low=0 out_high={vddd} t_rise=2n t_fall=2n
 
-XDUT     VDDA VDDD 0 IIN VMID IBIAS EN RANGE VOUT rastia
+XDUT     VDDA VDDD 0 IIN VMID IBIAS EN RANGE RANGE1 VOUT rastia
 
 * ---------------------------------------------------------------- monitors
 AMONITOR [en_logic ready_logic done] [en_monitor ready_monitor done_monitor] monitor

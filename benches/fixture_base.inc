@@ -4,6 +4,10 @@
 .include $ROOT/circuits/rastia.spice
 
 * ---------------------------------------------------------------- mid-rail and load
+* IIN and the range network's head start at the mid-rail. Left to gmin stepping,
+* some mismatch samples of the 500 kOhm range find no operating point.
+.nodeset v(IIN)={vmid} v(xdut.xcore.z)={vmid} v(xdut.xcore.sense)={vmid}
+
 VVMID    vmid_source  0      {vmid}
 RVMID    vmid_source  VMID   2
 CLOAD    VOUT         0      5p

@@ -8,9 +8,10 @@
 .include $ROOT/circuits/rastia.spice
 XDUT     VDDA   VDDD   0      IIN    xs     VMID   IBIAS  EN     RANGE  RANGE1 VOUT   VOUT   rastia_core
 
-* Both sides of the probe start at the mid-rail, since with the loop's
-* operating point left to gmin and source stepping ss_cold at 3.6 V fails.
-.nodeset v(IIN)={vmid} v(xs)={vmid}
+* Both sides of the probe, the range network's head and the output start at
+* the mid-rail. Left to gmin and source stepping, ss_cold at 3.6 V fails, and
+* so does the 500 kOhm range at +FS with a 1 pF source.
+.nodeset v(IIN)={vmid} v(xs)={vmid} v(xdut.z)={vmid} v(xdut.sense)={vmid} v(VOUT)={vmid}
 
 VPROBE   xs     IIN    dc 0 ac 0
 IPROBE   0      xs     dc 0 ac 0

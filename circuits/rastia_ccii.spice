@@ -18,6 +18,11 @@ XMA3     M      B      S3     VDDA   sg13_hv_pmos w=160u l=0.5u ng=16  $ wide, s
 * RS3 degenerates MA3 and limits the current that it can pour into M.
 XRS3     S3     VDDA   VSS           rppd w=1u l=6u                    $ 1.6 kOhm, leaves B 0.1 V above Y at ss_cold and +FS
 
+* The 500 kOhm range runs MA3 near 45 uA, where RS3 alone would cut its
+* transconductance to less than half and leave X above 1 kOhm at ff_hot.
+XRS3L    S3L    VDDA   VSS           rppd w=1u l=6u                    $ halves RS3 in the 500 kOhm range
+XSW3L    S3     RNG1B  S3L    VDDA   sg13_hv_pmos w=10u  l=0.5u        $ 500 kOhm range only
+
 * In the high range MA1H adds conductance at X but no gain, so the X pole
 * moves up with the loop gain. It carries the high range's class-A current,
 * and MPZH copies that current into Z. Its drain sits about 0.6 V lower than
@@ -49,9 +54,13 @@ XBCL     B      B      VDDA   VDDA   sg13_hv_pmos w=4u   l=1u          $ a sixti
 
 * ---------------------------------------------------------------- 500 kOhm class-A sources
 * In the 500 kOhm range VBPX turns XPG, XPA and XPZ off and these carry
-* about 2 uA at gm/I near 6 per volt, which keeps their mismatch under 0.4%.
-XPGL     G      VBPL   VDDA   VDDA   sg13_hv_pmos w=10u  l=10u         $ replica branch at the same density
-XPAL     A      VBPL   VDDA   VDDA   sg13_hv_pmos w=10u  l=10u         $ matched to XPZL
+* about 3 uA at gm/I near 6 per volt. At 2 uA MA1's gm left X above 1 kOhm at
+* 100 kHz. Each source is a stack of two to keep L within the model's 10 um,
+* and XPAL against XPZL set about half of the range's offset, so they are large.
+XPGL     G      VBPL   PGL    VDDA   sg13_hv_pmos w=30u  l=10u ng=3    $ replica branch at the same density
+XPGL2    PGL    VBPL   VDDA   VDDA   sg13_hv_pmos w=30u  l=10u ng=3
+XPAL     A      VBPL   PAL    VDDA   sg13_hv_pmos w=30u  l=10u ng=3    $ 600 um2 with XPAL2, matched to XPZL
+XPAL2    PAL    VBPL   VDDA   VDDA   sg13_hv_pmos w=30u  l=10u ng=3
 
 * ---------------------------------------------------------------- compensation
 * Miller capacitor across MA2 with a series zero resistor. The zero near
@@ -61,7 +70,13 @@ XPAL     A      VBPL   VDDA   VDDA   sg13_hv_pmos w=10u  l=10u         $ matched
 XRZ1     A      AC1    VSS           rppd w=1u l=23u                   $ 6 kOhm for the high range
 XRZ2     AC1    AC     VSS           rppd w=1u l=11u b=3               $ 11 kOhm more in the low range
 XSWZ     AC     RNGB   AC1    VDDA   sg13_hv_pmos w=10u  l=0.5u        $ about 400 Ohm at the level of A
-XCC      AC     B                    cap_cmim w=42u l=42u              $ 2.6 pF, sets the loop gain at 100 kHz
+XCC      AC2    B                    cap_cmim w=42u l=42u              $ 2.6 pF, sets the loop gain at 100 kHz
+
+* MA1 runs at a seventh of its current in the 500 kOhm range, so the X pole
+* of a 20 pF source falls to about 0.5 MHz, under the loop's crossover. RZ3
+* brings the zero down near it there.
+XRZ3     AC     AC2    VSS           rhigh w=1u l=25u                  $ about 34 kOhm, zero near 1.2 MHz with RZ1 and RZ2
+XSWZL    AC2    RNG1   AC     VDDA   sg13_hv_pmos w=10u  l=0.5u        $ shorts RZ3 outside the 500 kOhm range
 
 * B follows VDDA, so XCC drives a ripple current into A that the loop
 * conveys to Z in the low range. A copy of the branch from B into the
@@ -75,7 +90,8 @@ XOFFR    NR2    RNG    VSS    VSS    sg13_hv_nmos w=1u   l=0.45u       $ keeps B
 
 * The copy leaves a remainder at 1 MHz, where the X side still takes more
 * ripple than the Z side. XCV returns that much into NZ.
-XCV      NZ     VDDA                 cap_cmim w=11.6u l=11.6u          $ 0.2 pF, sized on the extracted cells for the least ripple at 1 MHz
+XCV      NZV    VDDA                 cap_cmim w=11.6u l=11.6u          $ 0.2 pF, sized on the extracted cells for the least ripple at 1 MHz
+XSWV     NZV    RNG1B  NZ     VSS    sg13_hv_nmos w=4u   l=0.45u       $ out in the 500 kOhm range, where it only adds ripple
 
 * ---------------------------------------------------------------- NMOS cascode mirror X to Z
 * The matched pair runs in strong inversion for the low range's offset, and
@@ -113,8 +129,8 @@ XMN5Lc   NZL2   ML     VSS    VSS    sg13_hv_nmos w=7u   l=9.33u
 XTGLN    M      RNG1   ML     VSS    sg13_hv_nmos w=4u   l=0.45u       $ gate switch
 XTGLP    M      RNG1B  ML     VDDA   sg13_hv_pmos w=8u   l=0.4u        $ gate switch
 XOFFML   ML     RNG1B  VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ holds the pair off in the other ranges
-XMDL     M      M      SDL    VSS    sg13_hv_nmos w=5u   l=4u          $ fast diode of the 500 kOhm range, about 10 uA
-XSWDL    SDL    RNG1   VSS    VSS    sg13_hv_nmos w=2u   l=0.45u       $ 500 kOhm range only
+XMDL     M      M      SDL    VSS    sg13_hv_nmos w=15u  l=4u  ng=2    $ fast diode of the 500 kOhm range, fifteen times the pair, M pole up
+XSWDL    SDL    RNG1   VSS    VSS    sg13_hv_nmos w=6u   l=0.45u       $ 500 kOhm range only, carries MDL's 45 uA
 
 * ---------------------------------------------------------------- mirror cascode bias
 * VCN sits one wide-device Vgs above a cascode copy, so NX and NZ rest near
@@ -132,7 +148,8 @@ XMSM     SS     SS     VSS    VSS    sg13_hv_nmos w=40u  l=1u  ng=4    $ wide, V
 * VDDA. The cascode's gate is on Y and its Vsg is close to M1's Vgs, so PZ
 * rests near A and XPZ follows VDDA as XPA does.
 XPZ      PZ     VBPX   VDDA   VDDA   sg13_hv_pmos w=180u l=4u  ng=18   $ matches XPA
-XPZL     PZ     VBPL   VDDA   VDDA   sg13_hv_pmos w=10u  l=10u         $ matches XPAL
+XPZL     PZ     VBPL   PZL    VDDA   sg13_hv_pmos w=30u  l=10u ng=3    $ matches XPAL
+XPZL2    PZL    VBPL   VDDA   VDDA   sg13_hv_pmos w=30u  l=10u ng=3
 XPZC     Z      Y      PZ     VDDA   sg13_hv_pmos w=20u  l=1u  ng=2    $ cascode, its Vsg puts PZ near A
 
 * ---------------------------------------------------------------- power-down
@@ -153,9 +170,10 @@ XOFFD    DH     EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=1u          $ gate of
 * ---------------------------------------------------------------- catch clamp
 * Light beyond the class-A current of the 500 kOhm range turns the mirror
 * off, and X would fall until its junctions conduct. XCATCH sources current
-* into X once X is one threshold below Y, so a step to a lower range starts
-* from X near VMID. It is off in every range's normal swing.
-XCATCH   CD     Y      X      VSS    sg13_hv_nmos w=10u  l=1u          $ 100 uA with X about 1.1 V below Y
+* into X once X is one threshold below Y, and a step to a lower range starts
+* from there. Recharging X from that depth sets the time of such a step with a
+* 20 pF source. The clamp is off in every range's normal swing.
+XCATCH   CD     Y      X      VSS    sg13_hv_nmos w=80u  l=0.5u ng=8   $ wide and short, so it catches X as high as it can from Y
 XCATS    CD     ENB    VDDA   VDDA   sg13_hv_pmos w=20u  l=0.5u ng=2   $ on only while EN is high
 
 .ends rastia_ccii

@@ -12,8 +12,8 @@ RASTIA range-switched transimpedance front end, datasheet
 RASTIA turns the current of a photodiode into a voltage for the on-chip ADC of an IHP
 SG13G2 microcontroller. A super-transistor second-generation current conveyor ("A Novel
 Super Transistor-Based High-Performance CCII and Its Applications", Section II) holds the
-photodiode node IIN at the 1.65 V mid-rail VMID and conveys its current into a 50 kOhm
-(rhigh) or 5 kOhm (rppd) range resistor that returns to VMID. The top of the resistor is
+photodiode node IIN at the 1.65 V mid-rail VMID and conveys its current into a 500 kOhm or
+50 kOhm (rhigh) or 5 kOhm (rppd) range resistor that returns to VMID. The top of the resistor is
 sensed through a transmission gate that carries no current, so the switch resistance stays
 out of the gain, and a second conveyor used from Y to X copies it onto the 5 pF sampling
 load. The transfer is
@@ -63,30 +63,46 @@ Pin    Level                  Function
 VDDA   3.0 to 3.6 V           analog supply
 VDDD   1.08 to 1.32 V         supply of the level shifters' inputs
 VSS    0 V                    ground and substrate
-IIN    held at VMID           photodiode current, +-10 uA or +-100 uA
+IIN    held at VMID           photodiode current, +-1 uA, +-10 uA or +-100 uA
 VMID   1.65 V                 mid-rail from the system, sinks and sources the Z current
 IBIAS  about 0.8 V            10 uA reference current into the pin, off with EN
 EN     VDDD logic             1 active, 0 power-down
 RANGE  VDDD logic             0 selects 50 kOhm (+-10 uA), 1 selects 5 kOhm (+-100 uA)
+RANGE1 VDDD logic             1 selects 500 kOhm (+-1 uA) whatever RANGE reads
 VOUT   VMID +- 0.5 V nominal  drives the 5 pF sampling load, high impedance in power-down
 ====== ====================== ===========================================================
 
 The ports of the controller ``rastia_ctrl`` are listed in the following table. Every port
 is on VDDD and every output is a flip-flop output.
 
-=========== ========= ======= ===================================================================
-Port        Direction Width   Function
-=========== ========= ======= ===================================================================
-clk         input     1       20 MHz clock, rising edge
-rst_n       input     1       synchronous reset, active low
-req         input     1       request of a sample from the ADC
-range_sel   input     1       range of the requested sample, latched with req
-done        input     1       end of the ADC's conversion
-wake_cycles input     8       wake-up count in clock cycles, 0 selects the default of 60
-en          output    1       to EN
-range_q     output    1       to RANGE
-ready       output    1       to the ADC, VOUT is settled
-=========== ========= ======= ===================================================================
+=================== ========= ======= ===========================================================
+Port                Direction Width   Function
+=================== ========= ======= ===========================================================
+clk                 input     1       20 MHz clock, rising edge
+rst_n               input     1       synchronous reset, active low
+req                 input     1       request of a sample from the ADC
+range_sel           input     2       range of the request, latched with req (00 50 kOhm,
+                                      01 5 kOhm, 1x 500 kOhm)
+done                input     1       end of the ADC's conversion, acted on at its rising edge
+auto                input     1       1 selects auto-ranging
+rerange             input     1       manual mode, step to next_range at this done
+next_range          input     2       manual mode, range of the step, coded as range_sel
+code                input     12      the ADC's code of the sample just converted
+over_threshold      input     11      auto mode, distance from mid-scale above which the range
+                                      steps to lower gain
+under_threshold     input     11      auto mode, distance from mid-scale below which the range
+                                      steps to higher gain
+wake_cycles_50k     input     8       wake-up count of each range, 0 selects the default
+wake_cycles_5k      input     8       (60, 60 and 160 cycles)
+wake_cycles_500k    input     8
+rerange_cycles_50k  input     8       settling count after a step into each range, 0 selects
+rerange_cycles_5k   input     8       the default (60, 60 and 160 cycles)
+rerange_cycles_500k input     8
+en                  output    1       to EN
+range_q             output    2       to RANGE1 (bit 1) and RANGE (bit 0)
+ready               output    1       to the ADC, VOUT is settled
+steps               output    2       auto mode, steps taken in this request
+=================== ========= ======= ===========================================================
 
 3 Operating conditions
 ======================
@@ -221,31 +237,54 @@ Hold slack                                fast corner, 5 % derate               
 5 Timing
 ========
 
-``rastia_ctrl`` samples its inputs on the rising clock edge. In power-down it latches
-range_sel when it sees req, raises en at the next edge, and counts wake_cycles cycles
-before it raises ready. When done is seen, en and ready fall at the next edge. A done
-during the wake-up count ends the burst without ready, and a done in the cycle after req
-ends it before en rises. range_q changes only while en is low, one cycle ahead of en, so
-the range switches and bias lines settle in power-down. The timing is listed in the
-following table for the 20 MHz clock.
+``rastia_ctrl`` samples its inputs on the rising clock edge and acts on the rising edge
+of done, so a done of any length counts once. In power-down it latches range_sel when it
+sees req, raises en at the next edge, and counts the wake-up count of that range before it
+raises ready. When done rises and no step is asked for, en and ready fall at the next edge.
+A done during a count ends the burst without ready, and a done in the cycle after req ends
+it before en rises. range_q changes one cycle ahead of en, so the range switches and bias
+lines settle in power-down. The timing is listed in the following table for the 20 MHz
+clock.
 
 =================================== ====================================== ================
 Interval                            Cycles                                 Time at 20 MHz
 =================================== ====================================== ================
 req seen to range_q                 0 (same edge)                          0
 req seen to en rising               1                                      50 ns
-en rising to ready rising           wake_cycles (60 by default, 1 to 255)  3.0 us, up to 12.75 us
+en rising to ready rising           wake count (60, 60, 160 by default)    3.0, 3.0, 8.0 us
+done seen to a step of range_q      0 (same edge), en stays high           0
+step to ready rising                re-range count of the new range        3.0, 3.0, 8.0 us
 done seen to en and ready falling   1                                      50 ns
 =================================== ====================================== ================
 
-The wake-up count must cover the front end's wake-up time, 1.33 us at ss_cold, so the
-default of 60 cycles leaves more than twice that margin. In the burst bench the controller
-runs in ngspice through d_cosim and drives EN and RANGE of the transistor circuit through
-the level shifters. VOUT at the rising edge of ready was within 0.0004 %FS of its value
-3 us later at every corner and in both ranges, with ready 3.00 us after EN (run S5).
+5.1 Range steps
+---------------
 
-Note that a RANGE change with EN high settles within 1.2 us (run X2, limit case range
-change), but the controller never makes one.
+A range step is the one time RANGE or RANGE1 moves with EN high. In manual mode the
+firmware asserts rerange and gives next_range together with done, and the controller steps
+to that range and raises ready again after the new range's re-range count. In auto mode
+(auto high) the controller reads the ADC's code of the sample that done ends. When the code
+lies farther from mid-scale (2048) than over_threshold, it steps one range toward lower
+gain, and when it lies closer than under_threshold, one range toward higher gain. It makes
+at most two steps in a request and never reverses within one, and steps reports how many it
+made. The range of the last sample is range_q.
+
+A step out of the 500 kOhm range with light beyond that range's full scale starts with X
+held about one threshold below VMID by the catch clamp, and the step into 50 kOhm is the
+slowest of the steps into the two low ranges. The default re-range counts equal the limits
+of the rows rerange (3 us) and rerange_500k (8 us).
+
+5.2 Thresholds
+--------------
+
+The ranges sit a decade apart, but their gains spread with the resistors' corners, so the
+50 kOhm range reads between 7.2 and 13.4 times the 5 kOhm range (13.4 at ss_cold). The
+ratio of over_threshold to under_threshold must exceed the worst ratio of neighbouring
+ranges, 13.4, plus the offset band, or a sample can step down and then read under the
+under-range threshold in the new range. Auto mode does not reverse within a request, so a
+wrong choice costs resolution but never oscillates. The burst bench uses an over-range
+threshold of 558 codes (0.45 V at a 3.3 V reference) and an under-range threshold of 40
+codes (32 mV), a ratio of 14.0.
 
 6 Supply current in bursts
 ==========================

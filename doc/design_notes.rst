@@ -491,3 +491,81 @@ extracted cells for 9.5 and 9.6. The figures are those of the 50 kOhm range, giv
   and XPZ deep into triode (-23.3 dB at 1 kHz), 10 um at 2 um length read +7.8 dB, and 16
   to 40 um read -77 to -39 dB at 1 kHz and -39 to -36 dB at 100 kHz. 20 um was kept for its
   distance from the 10 um edge.
+
+10 Third range
+==============
+
+The 500 kOhm range runs the conveyor at a class-A current of a few microamperes from its
+own bias line VBPL, with its own mirror pair MN4L and MN5L, its own fast diode MDL and a
+catch clamp on X. The steps below were run at tt on the schematics, with the zin, loop
+and psrr benches at rng = 2 through `signoff sim` and with copies of their decks edited
+one device at a time. Phase margins are given for 20 pF and 1 pF sources, each as the
+worse of -FS and +FS, and X impedances at 100 kHz as the worse of the two.
+
+10.1 X pole under the crossover
+  At 2 uA MA1's gm is near 60 uS, so the X node of a 20 pF source has its pole near
+  0.5 MHz, below the loop's crossover at 0.65 MHz. The first cut read 22.0 deg at 20 pF,
+  found no operating point at 1 pF, read 1302 Ohm at X and had a supply gain of +15.7 dB
+  at 1 MHz from the loop's peaking. A third segment of the zero resistor, XRZ3, switched
+  in by RNG1, brings the Miller zero down near the X pole. With 45 kOhm it read 48.8 and
+  19.6 deg and 1286 Ohm, and with 85 kOhm 45.7 and 38.2 deg and 1265 Ohm.
+
+10.2 Mirror pole
+  With the zero in place the loop gain flattens above it and crosses near 6 MHz for a
+  1 pF source, where the M node of the 500 kOhm range (MDL at 10 uA against the gates of
+  MN4L and MN5L) adds its lag. MDL at 10u/4u read 58.9 and 47.7 deg, every case met, but
+  X read 1593 Ohm because MA3's degeneration takes a larger share at twice the current.
+
+10.3 X impedance
+  The X impedance of this loop goes as the Miller capacitor over the product of MA1's gm
+  and the mirror's transconductance, both set by the class-A current, which at -FS falls
+  to half. A class-A current of 3 uA (XPGL, XPAL and XPZL at 15u/10u) read 749 Ohm but
+  32.5 deg at 1 pF, and 2.5 uA read 1024 Ohm. With 3 uA, XRZ3 of 34 kOhm and MDL at
+  15u/4u the loop read 66.1 deg at 20 pF, 92.4 deg at 1 pF and 925 Ohm, which meets both
+  rows at tt. On the five extracted cells X then read 1015 Ohm at tt and 1107 Ohm at
+  ff_hot, and the offset sigma, 5.34 mV at 2 uA at tt, read 7.01 mV at tt and 11.26 mV at
+  ss_cold at 3 uA (30 samples, schematics).
+
+10.4 Degeneration and source area
+  MA3 carries about 45 uA in the 500 kOhm range, where RS3 cuts its transconductance by
+  about 2.6. A second rppd of 1.6 kOhm, XRS3L, switched in parallel with RS3 in that range
+  alone, brought X at ff_hot from 1093 to 872 Ohm on the schematics, with 49.2 deg at
+  20 pF at ff_hot and 64.1 deg at 1 pF at tt. Sources XPGL, XPAL and XPZL of four times
+  the area at the same W/L, each a stack of two 30u/10u devices, brought the offset sigma
+  at ss_cold from 11.26 to 8.90 mV, so the sources set about half of it. Both are kept.
+
+10.5 Supply rejection
+  In the 500 kOhm range a ripple current of a few tens of nanoamperes per volt into Z
+  shows at VOUT, and the first cut read -58.0, -19.4 and +15.7 dB (1 kHz, 100 kHz,
+  1 MHz). Grounding the Miller copy read worse, and removing XCV, the off XPA, XPZ and XPG
+  or making XCR equal to XCC each gave no gain on the first cut. With the zero of 10.1
+  the figures became -58.0, -22.4 and -2.6 dB. XCV, which returns the 50 kOhm range's
+  remainder into NZ, only adds to Z here, and switching it out with XSWV read -57.0,
+  -37.8 and -10.5 dB on the design of 10.3. A copy of XRZ3 in the Miller copy read -27.0
+  and +2.9 dB, a capacitor from VDDA into NX of 0.2 to 0.5 pF read -25.7 to -16.7 dB at
+  100 kHz, and removing MPZH's drain from Z (as a test only) read -30.6 dB, so neither the
+  copy nor the X side can cancel the Z side here. At 1 MHz the Z node is a capacitive
+  divider between its capacitance to VDDA and its capacitance to ground, because the
+  range resistor is 500 kOhm. The rows psrr_100k and psrr_1m stay open in the 500 kOhm
+  range with these figures.
+
+10.6 Catch clamp and the step out of overload
+  The clamp XCATCH is an NMOS follower from Y, so it conducts about one threshold below
+  VMID, not 0.3 V below as first planned. X then stays far from any junction's forward
+  bias, which is the clamp's purpose, but a step to a lower range starts from a deeper
+  overload. In the step from 500 to 50 kOhm at full scale of the new range with 20 pF,
+  VOUT held at its limit for about 2.5 us while MA1 recharged X with the class-A current
+  less the light, and the step took 3.115 us against the 3 us of the rerange row. A clamp
+  gated from a level above Y would catch X higher, but its current at X = Y enters the
+  signal, and in the 500 kOhm range a few nanoamperes are already an offset of the order
+  of the limit. XCATCH was widened instead, so that it carries the excess light at a
+  smaller Vgs: 40u/1u read 3.071 us, 80u/1u 2.957 us and 80u/0.5u 2.865 us, which is kept.
+
+10.7 Operating points of the 500 kOhm range
+  Some mismatch samples and the +FS points of the zin and loop benches found no operating
+  point in the 500 kOhm range, with a singular matrix on a node of the 500 kOhm chain or
+  of the buffer. IIN and the range network's head now start at VMID by nodeset in the
+  fixture, the loop bench does the same for both sides of its probe, and the whole
+  circuit's configurations set rshunt to 1e12, 1 pS from every node to ground. That is
+  1.65 pA at X against the 100 pA dark current, and a few picoamperes a node in the
+  power-down current, which the pd bench reads with it.

@@ -33,7 +33,7 @@ SWEEP_COLUMNS  = ("frequency", "mag")
 WAKE_COLUMNS   = ("time", "v(vout)", "v(vmid)")
 NOISE_COLUMNS  = ("frequency", "in")
 
-RANGE_STYLES   = {"0": "-", "1": "--"}
+RANGE_STYLES   = {"0": "-", "1": "--", "2": ":"}
 SOURCES        = (("1 pF",  "ac_0_1p",  ":"),
                   ("10 pF", "ac_0",     "-"),
                   ("20 pF", "ac_0_20p", "--"))
@@ -115,10 +115,11 @@ def load_ac(spec, corners):
 
 
 def load_zin(spec, corners):
-    """The 5 kOhm range is drawn when any corner has it, and then every corner must."""
+    """Another range is drawn when any corner has it, and then every corner must."""
     ranges = ["0"]
-    if any(os.path.isdir(os.path.join(spec, "zin", f"{corner}_rng_1")) for corner in corners):
-        ranges.append("1")
+    for range_key in ("1", "2"):
+        if any(os.path.isdir(os.path.join(spec, "zin", f"{corner}_rng_{range_key}")) for corner in corners):
+            ranges.append(range_key)
     data = {}
     for corner in corners:
         for range_key in ranges:
@@ -170,9 +171,11 @@ def supply_current_curve(i_active, i_power_down, rates, t_on):
     return np.array([model.average_current(i_active, i_power_down, rate, t_on) for rate in rates])
 
 
+def on_time(range_key):
+    return model.RANGES[range_key]["wake_count_s"] + CONVERSION_S
+
+
 def load_current(spec, corners):
-    t_on = model.WAKE_COUNT_S + CONVERSION_S
-    rates = np.logspace(math.log10(LOWEST_RATE_HZ), math.log10(1 / t_on), 200)
     data = {}
     for corner in corners:
         path = os.path.join(spec, "model", corner, "model_parameters.json")
@@ -181,6 +184,8 @@ def load_current(spec, corners):
         except model.ModelError as error:
             raise PlotError(str(error)) from None
         for range_key in model.RANGES:
+            t_on = on_time(range_key)
+            rates = np.logspace(math.log10(LOWEST_RATE_HZ), math.log10(1 / t_on), 200)
             data[corner, range_key] = (rates, supply_current_curve(
                 parameters["ranges"][range_key]["i_active"], parameters["supply"]["i_power_down"], rates, t_on))
     return data
@@ -208,12 +213,12 @@ def new_figure(rows=1, columns=1, **options):
 
 
 def draw_dc(data, corners):
-    figure, panels = new_figure(1, 2, sharey=True)
+    figure, panels = new_figure(1, len(model.RANGES), sharey=True)
     for axes, range_key in zip(panels, model.RANGES):
         for corner in corners:
             current, output = data[corner, range_key]
             axes.plot(1e6 * current, output, color=colour(corners, corner))
-        axes.set_title(f"{model.RANGES[range_key]['name']} range (RANGE = {range_key})")
+        axes.set_title(f"{model.RANGES[range_key]['name']} range (rng = {range_key})")
         axes.set_xlabel("Input current I_IN (uA)")
     panels[0].set_ylabel("VOUT - VMID (V)")
     panels[0].legend(handles=legend_handles(corners), loc="upper right")
@@ -333,8 +338,8 @@ def draw_current(data, corners):
     axes.legend(handles=legend_handles(corners, range_styles(model.RANGES)), loc="upper left")
     axes.set_xlabel("Sample rate (Hz)")
     axes.set_ylabel("Average supply current (uA)")
-    t_on_us = 1e6 * (model.WAKE_COUNT_S + CONVERSION_S)
-    axes.set_title(f"Average supply current from the model, EN high {t_on_us:.0f} us a sample")
+    times = ", ".join(f"{1e6 * on_time(key):.0f}" for key in model.RANGES)
+    axes.set_title(f"Average supply current from the model, EN high {times} us a sample")
     return figure
 
 

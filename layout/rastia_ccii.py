@@ -20,19 +20,29 @@ XM1     nmosHV   160    1     16   G      G      Y
 XMA1    nmosHV   160    1     16   A      G      XS
 XMA2    nmosHV   160    1     16   B      A      Y
 XMA3    pmosHV   160    0.5   16   M      B      S3
+XSW3L   pmosHV   10     0.5   1    S3     RNG1B  S3L
 XMA1H   nmosHV   1200   1     120  DH     GH     X
 XMPH    pmosHV   460    2     46   DH     DH     SH
 XSWH    pmosHV   80     0.5   8    SH     RNGB   VDDA
 XMPZH   pmosHV   460    2     46   Z      DH     SHZ
 XSWHZ   pmosHV   80     0.5   8    SHZ    RNGB   VDDA
-XPG     pmosHV   180    4     18   G      VBP    VDDA
-XPA     pmosHV   180    4     18   A      VBP    VDDA
+XPG     pmosHV   180    4     18   G      VBPX   VDDA
+XPA     pmosHV   180    4     18   A      VBPX   VDDA
 XPB     pmosHV   40     2     4    B      VBP    VDDA
 XBCL    pmosHV   4      1     1    B      B      VDDA
+XPGL    pmosHV   30     10    3    G      VBPL   PGL
+XPGL2   pmosHV   30     10    3    PGL    VBPL   VDDA
+XPAL    pmosHV   30     10    3    A      VBPL   PAL
+XPAL2   pmosHV   30     10    3    PAL    VBPL   VDDA
 XSWZ    pmosHV   10     0.5   1    AC     RNGB   AC1
-XMD     nmosHV   30     2     3    M      M      VSS
-XMN4    nmosHV   24     8     3    NX     M      VSS
-XMN5    nmosHV   24     8     3    NZ     M      VSS
+XSWZL   pmosHV   10     0.5   1    AC2    RNG1   AC
+XMD     nmosHV   30     2     3    M      M      SD
+XSWD    nmosHV   20     0.45  2    SD     RNG1B  VSS
+XMN4    nmosHV   24     8     3    NX     M0     VSS
+XMN5    nmosHV   24     8     3    NZ     M0     VSS
+XTG0N   nmosHV   4      0.45  1    M      RNG1B  M0
+XTG0P   pmosHV   8      0.4   1    M      RNG1   M0
+XOFFM0  nmosHV   1      1     1    M0     RNG1   VSS
 XMN2    nmosHV   72     0.5   8    X      VCN    NX
 XMN3    nmosHV   72     0.5   8    Z      VCN    NZ
 XMN4H   nmosHV   48     2     6    NX     MH     VSS
@@ -40,11 +50,24 @@ XMN5H   nmosHV   48     2     6    NZ     MH     VSS
 XTGMN   nmosHV   4      0.45  1    M      RNG    MH
 XTGMP   pmosHV   8      0.4   1    M      RNGB   MH
 XOFFMH  nmosHV   1      1     1    MH     RNGB   VSS
+XMN4La  nmosHV   7      9.33  1    NX     ML     NXL1
+XMN4Lb  nmosHV   7      9.33  1    NXL1   ML     NXL2
+XMN4Lc  nmosHV   7      9.33  1    NXL2   ML     VSS
+XMN5La  nmosHV   7      9.33  1    NZ     ML     NZL1
+XMN5Lb  nmosHV   7      9.33  1    NZL1   ML     NZL2
+XMN5Lc  nmosHV   7      9.33  1    NZL2   ML     VSS
+XTGLN   nmosHV   4      0.45  1    M      RNG1   ML
+XTGLP   pmosHV   8      0.4   1    M      RNG1B  ML
+XOFFML  nmosHV   1      1     1    ML     RNG1B  VSS
+XMDL    nmosHV   15     4     2    M      M      SDL
+XSWDL   nmosHV   6      0.45  1    SDL    RNG1   VSS
 XPS     pmosHV   20     2     2    VCN    VBP    VDDA
 XPSH    pmosHV   160    2     16   VCN    VBPH   VDDA
 XMSC    nmosHV   24     0.5   3    VCN    VCN    SS
 XMSM    nmosHV   40     1     4    SS     SS     VSS
-XPZ     pmosHV   180    4     18   PZ     VBP    VDDA
+XPZ     pmosHV   180    4     18   PZ     VBPX   VDDA
+XPZL    pmosHV   30     10    3    PZ     VBPL   PZL
+XPZL2   pmosHV   30     10    3    PZL    VBPL   VDDA
 XPZC    pmosHV   20     1     2    Z      Y      PZ
 XCLN    nmosHV   4      0.5   1    X      ENB    Y
 XCLP    pmosHV   8      0.5   1    X      EN     Y
@@ -60,22 +83,27 @@ XOFFGH  nmosHV   1      1     1    GH     RNGB   VSS
 XOFFDH  pmosHV   1      1     1    DH     RNG    VDDA
 XSWR    nmosHV   4      0.45  1    NR2    RNGB   NZ
 XOFFR   nmosHV   1      0.45  1    NR2    RNG    VSS
+XSWV    nmosHV   4      0.45  1    NZV    RNG1B  NZ
+XCATCH  nmosHV   80     0.5   8    CD     Y      X
+XCATS   pmosHV   20     0.5   2    CD     ENB    VDDA
 """
 
 # name, kind, w, l, b, plus, minus
 PASSIVES_TABLE = """
 name    kind     w      l     b    plus   minus
 XRS3    rppd     1      6     0    S3     VDDA
+XRS3L   rppd     1      6     0    S3L    VDDA
 XRZ1    rppd     1      23    0    A      AC1
 XRZ2    rppd     1      11    3    AC1    AC
-XCC     cmim     42     42    0    AC     B
+XRZ3    rhigh    1      25    0    AC     AC2
+XCC     cmim     42     42    0    AC2    B
 XRZ1R   rppd     1      23    0    NR     NR1
 XRZ2R   rppd     1      11    3    NR1    NR2
 XCR     cmim     41     41    0    NR     B
-XCV     cmim     11.6   11.6  0    NZ     VDDA
+XCV     cmim     11.6   11.6  0    NZV    VDDA
 """
 
-PORTS = "VDDA VSS Y X XS Z EN ENB RNG RNGB VBP VBPH VBPC".split()
+PORTS = "VDDA VSS Y X XS Z EN ENB RNG RNGB RNG1 RNG1B VBP VBPH VBPC VBPX VBPL".split()
 SUPPLY = {"nmosHV": "VSS", "pmosHV": "VDDA"}
 OUTPUT = "build/gds/rastia_ccii.gds"
 
@@ -145,8 +173,9 @@ def dummy(device, fingers):
 
 BAND_KIND = {
     "high_nmos_1": "nmosHV", "high_nmos_2": "nmosHV", "replica": "nmosHV",
-    "mirror_1": "nmosHV", "mirror_2": "nmosHV", "cascode": "nmosHV",
-    "sources_1": "pmosHV", "sources_2": "pmosHV", "switches": "pmosHV",
+    "mirror_1": "nmosHV", "mirror_2": "nmosHV", "mirror_low": "nmosHV", "cascode": "nmosHV",
+    "sources_1": "pmosHV", "sources_2": "pmosHV", "sources_low_1": "pmosHV", "sources_low_2": "pmosHV",
+    "switches": "pmosHV",
     "high_pmos_1": "pmosHV", "high_pmos_2": "pmosHV", "passives": None,
 }
 BANDS = {name: [] for name in BAND_KIND}
@@ -158,8 +187,8 @@ def replica_pair():
                          + pattern("XM1 XMA1 XMA1 XM1 XM1 XMA1 XMA1 XM1", 4)
                          + [dummy("XM1", 2)]
                          + pattern("XMA2 XMA2 XMA2 XMA2", 4))
-    BANDS["switches"] += pattern("XMA3", 16)
-    BANDS["passives"].append(Passive("XRS3"))
+    BANDS["switches"] += pattern("XMA3", 16) + pattern("XSW3L", 1)
+    BANDS["passives"] += [Passive("XRS3"), Passive("XRS3L")]
 
 
 def mirror():
@@ -169,13 +198,38 @@ def mirror():
                           + [dummy("XMN4H", 1)] + pattern("XMN4H XMN5H XMN5H XMN4H", 3)
                           + [dummy("XMN4H", 1)])
     BANDS["mirror_2"] += ([dummy("XMN4", 1)] + pattern("XMN5 XMN4 XMN5", 1) + [dummy("XMN4", 1)]
-                          + pattern("XMD", 3) + pattern("XMSM", 4) + pattern("XTGMN XOFFMH", 1))
+                          + pattern("XSWD", 2) + pattern("XMD", 3) + pattern("XMDL", 2) + pattern("XSWDL", 1)
+                          + pattern("XMSM", 4)
+                          + pattern("XTGMN XOFFMH", 1))
     BANDS["cascode"] += ([dummy("XMN2", 2)]
                          + pattern("XMN2 XMN3 XMN3 XMN2", 4)
                          + [dummy("XMN2", 2)]
                          + pattern("XMSC", 3))
     BANDS["sources_2"] += pattern("XPS", 2)
     BANDS["switches"] += pattern("XPSH", 16) + pattern("XTGMP", 1)
+    BANDS["cascode"] += pattern("XTG0N XOFFM0", 1)
+    BANDS["switches"] += pattern("XTG0P", 1)
+
+
+def low_range():
+    # The stacks of the 500 kOhm pair are placed point-symmetric about a
+    # middle dummy, so each stack position of XMN4L mirrors the same position
+    # of XMN5L and a linear gradient cancels.
+    BANDS["mirror_low"] += ([dummy("XMN4La", 1)]
+                            + pattern("XMN4La XMN5Lb XMN5Lc", 1) + [dummy("XMN4La", 1)]
+                            + pattern("XMN4Lc XMN4Lb XMN5La", 1) + [dummy("XMN4La", 1)]
+                            + pattern("XTGLN XOFFML", 1))
+
+    # The upper devices of the XPAL and XPZL stacks share one band and the
+    # lower ones the band above, in the opposite order, so the two stacks
+    # have one centroid.
+    BANDS["sources_low_1"] += ([dummy("XPAL", 1)]
+                               + pattern("XPGL XPAL XPZL XPZL XPAL XPAL XPZL XPGL XPGL", 1)
+                               + [dummy("XPAL", 1)])
+    BANDS["sources_low_2"] += ([dummy("XPAL", 1)]
+                               + pattern("XPGL2 XPZL2 XPAL2 XPAL2 XPZL2 XPZL2 XPAL2 XPGL2 XPGL2", 1)
+                               + [dummy("XPAL", 1)])
+    BANDS["switches"] += pattern("XTGLP", 1)
 
 
 def pmos_sources():
@@ -198,14 +252,19 @@ def high_range():
 
 def compensation():
     # the copy of the branch sits beside the branch it matches
-    BANDS["switches"] += pattern("XSWZ", 1)
-    BANDS["cascode"] += pattern("XSWR XOFFR", 1)
-    BANDS["passives"] += [Passive(name) for name in "XRZ1 XRZ2 XRZ2R XRZ1R XCC XCR XCV".split()]
+    BANDS["switches"] += pattern("XSWZ XSWZL", 1)
+    BANDS["cascode"] += pattern("XSWR XOFFR XSWV", 1)
+    BANDS["passives"] += [Passive(name) for name in "XRZ1 XRZ2 XRZ2R XRZ1R XRZ3 XCC XCR XCV".split()]
 
 
 def power_down():
     BANDS["cascode"] += pattern("XCLN XOFFG XOFFA XOFFM XOFFC", 1)
     BANDS["switches"] += pattern("XCLP XOFFB XOFFD", 1)
+
+
+def catch_clamp():
+    BANDS["cascode"] += pattern("XCATCH", 8)
+    BANDS["sources_low_2"] += pattern("XCATS", 2)
 
 
 # ---------------------------------------------------------------- bands
@@ -332,10 +391,12 @@ def draw_tracks():
 # ---------------------------------------------------------------- build
 replica_pair()
 mirror()
+low_range()
 pmos_sources()
 high_range()
 compensation()
 power_down()
+catch_clamp()
 check_fingers((unit for units in BANDS.values() for unit in units), DEVICES)
 
 base = 0.0

@@ -287,6 +287,7 @@ def bench_ratio(folder):
         "rt_50k_kohm": slopes["ratio_50k"] / 1e3,
         "rt_500k_kohm": slopes["ratio_500k"] / 1e3,
         "ratio_error_pct": 100 * abs(ratio - 1),
+        "ratio_deviation_pct": 100 * (ratio - 1),
     }
 
 

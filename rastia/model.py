@@ -24,10 +24,11 @@ import numpy as np
 from scipy.optimize import brentq
 
 FULL_SCALE_V = 0.5
-RANGES = {"0": {"name": "50 kOhm", "r_nominal": 50e3, "i_fs": 10e-6},
-          "1": {"name": "5 kOhm", "r_nominal": 5e3, "i_fs": 100e-6}}
-POINT_NAMES = ("-FS", "0", "+FS")
 WAKE_COUNT_S = 3e-6
+RANGES = {"0": {"name": "50 kOhm",  "r_nominal": 50e3,  "i_fs": 10e-6,  "wake_count_s": WAKE_COUNT_S},
+          "1": {"name": "5 kOhm",   "r_nominal": 5e3,   "i_fs": 100e-6, "wake_count_s": WAKE_COUNT_S},
+          "2": {"name": "500 kOhm", "r_nominal": 500e3, "i_fs": 1e-6,   "wake_count_s": 8e-6}}
+POINT_NAMES = ("-FS", "0", "+FS")
 
 POINT_KEYS = ("i_in", "r_x0", "l_x", "f_x_pole", "f_x_zero", "f_x_pole2", "c_x", "alpha0", "f_alpha_zero", "f_alpha_pole", "f_alpha_2",
               "q_alpha", "g_zo", "c_zo", "g_range", "c_range", "k_sense", "c_y", "b0", "f_b_zero",
@@ -270,7 +271,7 @@ def predictions(parameters, f_adc=None, t_conversion=1e-6):
         zero = points[1]
         tau_z = (zero["c_range"] + zero["c_zo"] + zero["c_y"]) / (zero["g_range"] + zero["g_zo"])
         band = f_adc if f_adc else min(widths) * math.pi / 2
-        i_rms = noise_rms(block["noise"]["white"], block["noise"]["corner"], 1 / WAKE_COUNT_S, band)
+        i_rms = noise_rms(block["noise"]["white"], block["noise"]["corner"], 1 / nominal["wake_count_s"], band)
         result["ranges"][range_key] = {
             "bw_mhz": min(widths) / 1e6,
             "bw_by_point_mhz": [width / 1e6 for width in widths],
@@ -298,52 +299,73 @@ def predictions(parameters, f_adc=None, t_conversion=1e-6):
     return result
 
 
-def _row(label, model, transistors="", unit=""):
-    return f"  {label:<34} {model:>12} {transistors:>12}  {unit}"
+def _row(label, *columns, unit=""):
+    return f"  {label:<34}" + "".join(f" {column:>12}" for column in columns) + f"  {unit}"
+
+
+def _check_transistors(measured):
+    for key in ("bw_mhz", "rt_kohm", "inl_pct"):
+        if not isinstance(measured.get(key), dict):
+            raise ModelError(f"transistors: no {key}")
+        _require(measured[key], RANGES, f"transistors, {key}")
+    _require(measured, ("idd_ua", "idd_500k_ua", "idd_pd_na", "t_wake_us"), "transistors")
 
 
 def report(parameters, f_adc=None, t_conversion=1e-6):
     """The printed predictions, with the transistor figures of the same corner."""
     result = predictions(parameters, f_adc, t_conversion)
     measured = parameters["transistors"]
+    _check_transistors(measured)
+    active = {"1": measured["idd_ua"], "2": measured["idd_500k_ua"]}
     lines = [f"RASTIA model at {result['corner']} ({parameters.get('netlist', 'netlist not named')})", ""]
     lines.append(_row("", "model", "transistors"))
     for range_key, nominal in RANGES.items():
         figures = result["ranges"][range_key]
         lines.append(f"{nominal['name']} range")
         lines.append(_row("bandwidth, 10 pF source", f"{figures['bw_mhz']:.3f}",
-                          f"{measured['bw_mhz'][range_key]:.3f}", "MHz"))
+                          f"{measured['bw_mhz'][range_key]:.3f}", unit="MHz"))
         for source in ("1p", "20p"):
             key = f"bw_{source}_mhz"
             beside = f"{measured[key]:.3f}" if range_key == "0" and key in measured else ""
-            lines.append(_row(f"bandwidth, {source[:-1]} pF source", f"{figures[key]:.3f}", beside, "MHz"))
-        lines.append(_row("X impedance at 100 kHz", f"{figures['zin_100k_ohm']:.1f}", "", "Ohm"))
+            lines.append(_row(f"bandwidth, {source[:-1]} pF source", f"{figures[key]:.3f}", beside, unit="MHz"))
+        lines.append(_row("X impedance at 100 kHz", f"{figures['zin_100k_ohm']:.1f}", "", unit="Ohm"))
         lines.append(_row("transimpedance", f"{figures['rt_kohm']:.3f}",
-                          f"{measured['rt_kohm'][range_key]:.3f}", "kOhm"))
+                          f"{measured['rt_kohm'][range_key]:.3f}", unit="kOhm"))
         lines.append(_row("transfer nonlinearity", f"{figures['inl_pct']:.3f}",
-                          f"{measured['inl_pct'][range_key]:.3f}", "%FS"))
-        lines.append(_row("output offset, systematic", f"{figures['offset_mv']:.2f}", "", "mV"))
-        lines.append(_row("noise over " + f"{figures['noise_band_mhz']:.2f} MHz", f"{figures['noise_rms_na']:.2f}",
-                          "", "nA rms"))
-        lines.append(_row("noise-limited resolution", f"{figures['resolution_bits']:.1f}", "", "bits"))
-        active = measured["idd_ua"] if range_key == "1" else None
-        lines.append(_row("active supply current", f"{figures['i_active_ua']:.0f}",
-                          f"{active:.0f}" if active is not None else "", "uA"))
+                          f"{measured['inl_pct'][range_key]:.3f}", unit="%FS"))
+        lines.append(_row("output offset, systematic", f"{figures['offset_mv']:.2f}", "", unit="mV"))
+        lines.append(_row(f"noise over {figures['noise_band_mhz']:.2f} MHz", f"{figures['noise_rms_na']:.3f}",
+                          "", unit="nA rms"))
+        lines.append(_row("noise-limited resolution", f"{figures['resolution_bits']:.1f}", "", unit="bits"))
+        beside = f"{active[range_key]:.1f}" if range_key in active else ""
+        lines.append(_row("active supply current", f"{figures['i_active_ua']:.1f}", beside, unit="uA"))
     lines.append("")
-    lines.append(_row("wake-up to 1% FS, 50 kOhm", f"{result['t_wake_us']:.2f}", f"{measured['t_wake_us']:.2f}", "us"))
-    lines.append(_row("power-down current", f"{result['i_power_down_na']:.2f}",
-                      f"{measured['idd_pd_na']:.2f}", "nA"))
+    lines.append(_row("wake-up to 1% FS, 50 kOhm", f"{result['t_wake_us']:.2f}", f"{measured['t_wake_us']:.2f}",
+                      unit="us"))
+    lines.append(_row("power-down current", f"{result['i_power_down_na']:.2f}", f"{measured['idd_pd_na']:.2f}",
+                      unit="nA"))
     lines.append("")
-    lines.append(f"Average supply current, EN high for the {WAKE_COUNT_S * 1e6:.0f} us wake count and a "
+
+    # average current, each range with its own wake count
+    lines.append(f"Average supply current, EN high for each range's wake count and a "
                  f"{result['t_conversion_us']:.1f} us conversion")
-    lines.append(f"  {'sample rate':>12} {'duty cycle':>11} {'50 kOhm':>10} {'5 kOhm':>10}")
-    t_on = WAKE_COUNT_S + t_conversion
-    for f_sample in (10.0, 100.0, 1e3, 1e4, 1e5, 1 / t_on):
+    names = [nominal["name"] for nominal in RANGES.values()]
+    lines.append(f"  {'sample rate':>14}" + "".join(f" {name:>10}" for name in names))
+    on_times = [nominal["wake_count_s"] + t_conversion for nominal in RANGES.values()]
+    lines.append(f"  {'EN high':>14}" + "".join(f" {1e6 * t_on:>7.1f} us" for t_on in on_times))
+    rates = sorted({10.0, 100.0, 1e3, 1e4, 1e5} | {1 / t_on for t_on in on_times})
+    for f_sample in rates:
         currents = [average_current(parameters["ranges"][key]["i_active"], parameters["supply"]["i_power_down"],
-                                    f_sample, t_on) for key in RANGES]
-        lines.append(f"  {f_sample:>10.4g} Hz {100 * duty_cycle(f_sample, t_on):>9.3g} % "
-                     f"{_format_current(currents[0]):>10} {_format_current(currents[1]):>10}")
+                                    f_sample, t_on) for key, t_on in zip(RANGES, on_times)]
+        lines.append(f"  {_format_rate(f_sample):>14}" + "".join(f" {_format_current(current):>10}"
+                                                           for current in currents))
     return "\n".join(lines)
+
+
+def _format_rate(rate):
+    if rate >= 1e3:
+        return f"{rate / 1e3:.4g} kHz"
+    return f"{rate:.4g} Hz"
 
 
 def _format_current(current):

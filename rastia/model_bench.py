@@ -7,7 +7,8 @@ It runs the blocks alone at the corner that sign-off names, fits the model's
 parameters, writes them to ``model_parameters.json`` in the run folder, runs
 the whole circuit's AC response and the transistor figures that the model
 predicts, and prints ``bw_error_pct``, the worst error of the model's 50 kOhm
-bandwidth against the transistors' over -FS, 0 and +FS.
+bandwidth against the transistors' over -FS, 0 and +FS, and the same error
+for the 500 kOhm range as ``bw_500k_error_pct``.
 """
 
 import json
@@ -28,7 +29,7 @@ SOURCE_CAPACITANCES = ("1p", "10p", "20p")
 
 # The complex responses are fitted up to about four times each range's
 # bandwidth, where the front end's response is decided.
-FIT_BAND_HZ = {"0": (1e3, 10e6), "1": (1e3, 100e6)}
+FIT_BAND_HZ = {"0": (1e3, 10e6), "1": (1e3, 100e6), "2": (1e3, 4e6)}
 Z_STEP_V = 0.5
 
 
@@ -398,6 +399,7 @@ def transistor_figures(runner):
         widths = _bandwidths(runner.run(f"ac_0_{capacitance}", "benches/ac.sp", {"rng": 0, "csrc": capacitance}))
         figures[f"bw_{capacitance}_mhz"] = min(widths) / 1e6
     figures["idd_ua"] = runner.printed(runner.run("idd", "benches/idd.sp", {"rng": 1}), "idd_ua")
+    figures["idd_500k_ua"] = runner.printed(runner.run("idd_2", "benches/idd.sp", {"rng": 2}), "idd_ua")
     figures["idd_pd_na"] = runner.printed(runner.run("pd", "benches/pd.sp", {"rng": 0}), "idd_na")
     wakes = []
     for name, current in (("wake_high", "10u"), ("wake_low", "-10u")):
@@ -443,14 +445,19 @@ def main():
         model.load_parameters(path)
         errors = bandwidth_errors(parameters, figures, "0")
         errors_5k = bandwidth_errors(parameters, figures, "1")
+        errors_500k = bandwidth_errors(parameters, figures, "2")
         predicted = model.predictions(parameters)
+        text = model.report(parameters)
     except (BenchError, model.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
-    print(model.report(parameters))
+    print(text)
     print(f"bw_model_mhz = {predicted['ranges']['0']['bw_mhz']:.6g}")
     print(f"bw_transistor_mhz = {figures['bw_mhz']['0']:.6g}")
     print(f"bw_error_5k_pct = {max(errors_5k):.6g}")
+    print(f"bw_500k_model_mhz = {predicted['ranges']['2']['bw_mhz']:.6g}")
+    print(f"bw_500k_mhz = {figures['bw_mhz']['2']:.6g}")
+    print(f"bw_500k_error_pct = {max(errors_500k):.6g}")
     print(f"bw_error_pct = {max(errors):.6g}")
     return 0
 

@@ -253,6 +253,7 @@ def test_main_reports_failure(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("bench, stem, figure", [
     (measure.bench_overload, "overload", "t_recover_us"),
     (measure.bench_range_change, "range", "t_settle_us"),
+    (measure.bench_rerange, "rerange", "t_rerange_us"),
 ])
 @pytest.mark.parametrize("constants", [(0.1e-6, 0.3e-6), (0.3e-6, 0.1e-6)])
 def test_limit_cases_take_the_slowest(tmp_path, bench, stem, figure, constants):
@@ -264,10 +265,43 @@ def test_limit_cases_take_the_slowest(tmp_path, bench, stem, figure, constants):
     assert bench(str(tmp_path))[figure] == pytest.approx(expected, rel=0.01)
 
 
-@pytest.mark.parametrize("bench", [measure.bench_overload, measure.bench_range_change])
-def test_limit_case_without_meta_fails(tmp_path, bench):
-    stem = "overload" if bench is measure.bench_overload else "range"
+@pytest.mark.parametrize("bench, stem", [
+    (measure.bench_overload, "overload"),
+    (measure.bench_range_change, "range"),
+    (measure.bench_rerange, "rerange"),
+])
+def test_limit_case_without_meta_fails(tmp_path, bench, stem):
     write_table(tmp_path / f"{stem}_run1.txt", ["time", "v(vout)", "v(vmid)"],
                 [TIME, exponential(2e-6, 0.1e-6), np.full_like(TIME, 1.65)])
     with pytest.raises(measure.MeasureError, match="missing"):
         bench(str(tmp_path))
+
+
+# ---------------------------------------------------------------- range ratio
+
+def write_ratio(path, stem, resistance, offset=1.65):
+    current = np.linspace(-1e-6, 1e-6, 21) * (10 if stem == "ratio_50k" else 1)
+    write_table(path / f"{stem}.txt", ["iin_total", "v(vout)"], [current, offset - resistance * current])
+
+
+def test_ratio_of_exact_ranges_is_zero(tmp_path):
+    write_ratio(tmp_path, "ratio_50k", 50e3)
+    write_ratio(tmp_path, "ratio_500k", 500e3)
+    figures = measure.bench_ratio(str(tmp_path))
+    assert figures["rt_50k_kohm"] == pytest.approx(50, rel=1e-6)
+    assert figures["rt_500k_kohm"] == pytest.approx(500, rel=1e-6)
+    assert figures["ratio_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_ratio_error_of_a_short_range(tmp_path):
+    write_ratio(tmp_path, "ratio_50k", 50e3, offset=1.6)
+    write_ratio(tmp_path, "ratio_500k", 497.5e3)
+    figures = measure.bench_ratio(str(tmp_path))
+    assert figures["ratio_error_pct"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["ratio_deviation_pct"] == pytest.approx(-0.5, rel=1e-6)
+
+
+def test_ratio_needs_both_ranges(tmp_path):
+    write_ratio(tmp_path, "ratio_500k", 500e3)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_ratio(str(tmp_path))

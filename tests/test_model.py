@@ -24,17 +24,22 @@ def flat_point(**changes):
     return point
 
 
-def parameter_table():
-    dc = {"iz_poly": [1.0, 0.0], "gz_poly": [0.0], "range_poly": [-50e3, 0.0], "buffer_poly": [1.0, 0.0],
+def range_block(r_nominal, i_active):
+    """One range of ideal blocks, the Z node's pole at R with 1 pF."""
+    dc = {"iz_poly": [1.0, 0.0], "gz_poly": [0.0], "range_poly": [-r_nominal, 0.0], "buffer_poly": [1.0, 0.0],
           "k_sense": 1.0, "v_x_offset": 0.0, "i_z_offset": 0.0, "v_buffer_offset": 0.0}
-    block = {"points": [flat_point(), flat_point(), flat_point()], "dc": dc,
-             "noise": {"white": 1e-12, "corner": 0.0}, "i_active": 400e-6}
-    return {"corner": "tt", "ranges": {"0": block, "1": copy.deepcopy(block)},
+    points = [flat_point(g_range=1 / r_nominal) for _ in model.POINT_NAMES]
+    return {"points": points, "dc": dc, "noise": {"white": 1e-12, "corner": 0.0}, "i_active": i_active}
+
+
+def parameter_table():
+    ranges = {"0": range_block(50e3, 400e-6), "1": range_block(50e3, 400e-6), "2": range_block(500e3, 40e-6)}
+    return {"corner": "tt", "ranges": ranges,
             "wake": {"t_dead": [0.2e-6, 0.4e-6], "tau": [0.1e-6, 0.1e-6], "t_buffer": [0.3e-6, 0.3e-6]},
             "supply": {"i_power_down": 10e-9},
-            "transistors": {"bw_mhz": {"0": 3.2, "1": 3.2}, "inl_pct": {"0": 0.0, "1": 0.0},
-                            "rt_kohm": {"0": 50.0, "1": 50.0},
-                            "idd_ua": 400.0, "t_wake_us": 0.7, "idd_pd_na": 10.0}}
+            "transistors": {"bw_mhz": {"0": 3.2, "1": 3.2, "2": 0.32}, "inl_pct": {"0": 0.0, "1": 0.0, "2": 0.0},
+                            "rt_kohm": {"0": 50.0, "1": 50.0, "2": 500.0},
+                            "idd_ua": 400.0, "idd_500k_ua": 40.0, "t_wake_us": 0.7, "idd_pd_na": 10.0}}
 
 
 # ---------------------------------------------------------------- small signal
@@ -137,6 +142,80 @@ def test_elmore_delay_of_a_pole():
     assert model.elmore_delay(1e6, 1e6, 1e7, 0.5) == pytest.approx(1 / (0.5 * 2 * math.pi * 1e7))
 
 
+# ---------------------------------------------------------------- 500 kOhm range
+
+def test_every_range_reaches_half_a_volt():
+    for nominal in model.RANGES.values():
+        assert nominal["r_nominal"] * nominal["i_fs"] == pytest.approx(model.FULL_SCALE_V)
+    assert model.RANGES["2"]["r_nominal"] == 500e3
+    assert model.RANGES["2"]["wake_count_s"] == pytest.approx(8e-6)
+
+
+def test_500k_pole_of_the_z_node():
+    point = flat_point(g_range=1 / 500e3, c_range=0.5e-12)
+    assert model.bandwidth(point, 10e-12) == pytest.approx(1 / (2 * math.pi * 500e3 * 0.5e-12), rel=1e-3)
+
+
+def test_500k_input_pole_equal_to_the_z_pole():
+    # two equal real poles fall 3 dB at sqrt(sqrt(2) - 1) of their frequency
+    c_source, r_x0 = 10e-12, 500.0
+    pole = 1 / (2 * math.pi * c_source * r_x0)
+    point = flat_point(r_x0=r_x0, g_range=1 / 500e3, c_range=c_source * r_x0 / 500e3)
+    assert model.bandwidth(point, c_source) == pytest.approx(pole * math.sqrt(math.sqrt(2) - 1), rel=1e-3)
+
+
+def test_500k_offset_current_through_the_range_resistor():
+    dc = dict(parameter_table()["ranges"]["2"]["dc"])
+    dc["iz_poly"] = [1.0, 2e-9]
+    assert model.output_offset(dc) == pytest.approx(-1e-3)
+    assert model.dc_output(1e-6, dc) == pytest.approx(-0.501)
+    assert model.transimpedance_dc(dc, 1e-6) == pytest.approx(500e3)
+
+
+def test_500k_noise_band_starts_at_its_own_wake_count():
+    figures = model.predictions(parameter_table())["ranges"]["2"]
+    top = 1 / (2 * math.pi * 500e3 * 1e-12) * math.pi / 2
+    i_rms = 1e-12 * math.sqrt(top - 1 / 8e-6)
+    assert figures["noise_band_mhz"] == pytest.approx(top / 1e6, rel=1e-3)
+    assert figures["noise_rms_na"] == pytest.approx(1e9 * i_rms, rel=1e-3)
+    assert figures["resolution_bits"] == pytest.approx(math.log2(2e-6 / i_rms), rel=1e-3)
+
+
+def test_500k_average_current_at_1_khz(tmp_path, capsys):
+    # 50 kOhm on for 4 us, 10 nA + 400 uA x 0.004; 500 kOhm on for 9 us, 10 nA + 40 uA x 0.009
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(parameter_table()))
+    assert model.main(["model", str(path)]) == 0
+    rows = capsys.readouterr().out.splitlines()
+    assert [row.split() for row in rows if row.strip().startswith("EN high")] == [
+        ["EN", "high", "4.0", "us", "4.0", "us", "9.0", "us"]]
+    assert [row.split() for row in rows if row.strip().startswith("1 kHz")] == [
+        ["1", "kHz", "1.6", "uA", "1.6", "uA", "369.9", "nA"]]
+
+
+def test_500k_bandwidth_error_against_each_point():
+    parameters = parameter_table()
+    figures = {"bw_by_point_mhz": {"2": [0.25, 0.3, 0.4]}}
+    predicted = 1 / (2 * math.pi * 500e3 * 1e-12) / 1e6
+    errors = model_bench.bandwidth_errors(parameters, figures, "2")
+    assert errors == pytest.approx([100 * abs(predicted - width) / width for width in (0.25, 0.3, 0.4)], rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["no_bandwidth", "no_current", "text"])
+def test_damaged_500k_transistor_figures_fail(tmp_path, capsys, damage):
+    table = parameter_table()
+    if damage == "no_bandwidth":
+        del table["transistors"]["bw_mhz"]["2"]
+    elif damage == "no_current":
+        del table["transistors"]["idd_500k_ua"]
+    else:
+        table["transistors"]["rt_kohm"]["2"] = "500"
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(table))
+    assert model.main(["model", str(path)]) == 1
+    assert "transistors" in capsys.readouterr().err
+
+
 # ---------------------------------------------------------------- parameter file
 
 def test_report_reads_a_parameter_file(tmp_path, capsys):
@@ -159,10 +238,17 @@ def test_garbled_parameter_file_fails(capsys):
     assert "garbled" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("damage", ["drop_point_key", "nan", "string", "two_points", "no_wake", "one_wake"])
+@pytest.mark.parametrize("damage", ["drop_point_key", "nan", "string", "two_points", "no_wake", "one_wake",
+                                    "no_500k", "500k_point_key", "500k_current"])
 def test_damaged_parameters_fail(tmp_path, damage):
     table = parameter_table()
-    if damage == "drop_point_key":
+    if damage == "no_500k":
+        del table["ranges"]["2"]
+    elif damage == "500k_point_key":
+        del table["ranges"]["2"]["points"][0]["r_x0"]
+    elif damage == "500k_current":
+        table["ranges"]["2"]["i_active"] = None
+    elif damage == "drop_point_key":
         del table["ranges"]["1"]["points"][2]["c_range"]
     elif damage == "nan":
         table["ranges"]["0"]["points"][1]["f_b_2"] = float("nan")

@@ -36,7 +36,8 @@ def parameter_file(path):
     dc.update({key: [0.0] for key in ("iz_poly", "gz_poly", "range_poly", "buffer_poly")})
     block = {"points": [point] * 3, "dc": dc, "noise": {"white": 1e-12, "corner": 0.0}}
     table = {"corner": "tt",
-             "ranges": {"0": dict(block, i_active=400e-6), "1": dict(block, i_active=700e-6)},
+             "ranges": {"0": dict(block, i_active=400e-6), "1": dict(block, i_active=700e-6),
+                        "2": dict(block, i_active=180e-6)},
              "wake": {"t_dead": [0.0, 0.0], "tau": [0.0, 0.0], "t_buffer": [0.0, 0.0]},
              "supply": {"i_power_down": 10e-9}, "transistors": {}}
     with open(path, "w") as handle:
@@ -182,7 +183,7 @@ def test_zin_high_range_is_optional(tmp_path):
     os.remove(os.path.join(high, "zin_2.txt"))
     os.rmdir(high)
     data = plot_datasheet.load_zin(os.path.join(run, "spec"), ["tt"])
-    assert sorted(data) == [("tt", "0")]
+    assert sorted(data) == [("tt", "0"), ("tt", "2")]
 
 
 def test_ac_corner_frequency_of_a_single_pole(tmp_path):

@@ -16,11 +16,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * The sweep and the AC points follow the range node's own swing (vy_span,
-* vy_1 and vy_3 from the range network's run).
-let start = vy_span
-let stop = -vy_span
-let down = -vy_span / 20
-dc VY $&start $&stop $&down
+* vy_1 and vy_3 from the range network's run). The sweep runs upward,
+* because the operating point at +vy_span failed at ss_cold, and its stop
+* lies half a step beyond the span so that the last point is not lost.
+let step = vy_span / 20
+let start = -vy_span
+let stop = vy_span + step / 2
+dc VY $&start $&stop $&step
 let vy = v(y) - v(vmid)
 let vx = v(x) - v(vmid)
 let iddb = -i(vddb)

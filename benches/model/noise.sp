@@ -8,6 +8,11 @@ REN      en_source EN    200
 IREF     0         IBIAS 10u
 RREF     IBIAS     0     10Meg
 
+* rshunt puts 1 TOhm from every node to ground, because the whole circuit's
+* operating point at ss_cold otherwise ends in NaN. Its noise (0.13 fA/rtHz)
+* and its load are far below those of every range.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale
