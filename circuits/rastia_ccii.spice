@@ -18,11 +18,6 @@ XMA3     M      B      S3     VDDA   sg13_hv_pmos w=160u l=0.5u ng=16  $ wide, s
 * RS3 degenerates MA3 and limits the current that it can pour into M.
 XRS3     S3     VDDA   VSS           rppd w=1u l=6u                    $ 1.6 kOhm, leaves B 0.1 V above Y at ss_cold and +FS
 
-* The 500 kOhm range runs MA3 near 45 uA, where RS3 alone would cut its
-* transconductance to less than half and leave X above 1 kOhm at ff_hot.
-XRS3L    S3L    VDDA   VSS           rppd w=1u l=6u                    $ halves RS3 in the 500 kOhm range
-XSW3L    S3     RNG1B  S3L    VDDA   sg13_hv_pmos w=10u  l=0.5u        $ 500 kOhm range only
-
 * In the high range MA1H adds conductance at X but no gain, so the X pole
 * moves up with the loop gain. It carries the high range's class-A current,
 * and MPZH copies that current into Z. Its drain sits about 0.6 V lower than

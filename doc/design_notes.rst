@@ -528,11 +528,17 @@ worse of -FS and +FS, and X impedances at 100 kHz as the worse of the two.
 
 10.4 Degeneration and source area
   MA3 carries about 45 uA in the 500 kOhm range, where RS3 cuts its transconductance by
-  about 2.6. A second rppd of 1.6 kOhm, XRS3L, switched in parallel with RS3 in that range
-  alone, brought X at ff_hot from 1093 to 872 Ohm on the schematics, with 49.2 deg at
-  20 pF at ff_hot and 64.1 deg at 1 pF at tt. Sources XPGL, XPAL and XPZL of four times
-  the area at the same W/L, each a stack of two 30u/10u devices, brought the offset sigma
-  at ss_cold from 11.26 to 8.90 mV, so the sources set about half of it. Both are kept.
+  about 2.6. A second rppd of 1.6 kOhm switched in parallel with RS3 in that range alone
+  brought X at ff_hot from 1093 to 872 Ohm on the schematics, with 49.2 deg at 20 pF at
+  ff_hot and 64.1 deg at 1 pF at tt. On the five extracted cells, though, the 1 pF loop
+  at ss_cold read 14.0 deg, where MA1's gm is highest and the gain flattens above the zero
+  at about 4 dB out to the mirror's poles near 8 MHz. A parallel rppd of 3.2 kOhm read
+  937 Ohm and 29.3 deg, and 4.8 kOhm 972 Ohm and 37.4 deg (ff_hot and ss_cold, edited
+  extracted decks). No value meets both rows, and the loop's margin was put first: the
+  parallel resistor was removed, and zin_500k stays open with the figure of 10.3.
+  Sources XPGL, XPAL and XPZL of four times the area at the same W/L, each a stack of two
+  30u/10u devices, brought the offset sigma at ss_cold from 11.26 to 8.90 mV on the
+  schematics, so the sources set about half of it. They are kept.
 
 10.5 Supply rejection
   In the 500 kOhm range a ripple current of a few tens of nanoamperes per volt into Z
@@ -569,3 +575,22 @@ worse of -FS and +FS, and X impedances at 100 kHz as the worse of the two.
   circuit's configurations set rshunt to 1e12, 1 pS from every node to ground. That is
   1.65 pA at X against the 100 pA dark current, and a few picoamperes a node in the
   power-down current, which the pd bench reads with it.
+
+10.8 Rows left open
+  On the five extracted cells (`signoff sim` at tt, ss_cold and ff_hot) the 500 kOhm
+  range read 1095 Ohm at X at ff_hot, a wake-up of 10.2 us at ss_cold and 7.1 us at tt
+  against 8 us, and supply rejection of -20.6 dB at 1 kHz and -16.0 dB at 100 kHz at
+  ss_cold and +1.3 dB at 1 MHz at ff_hot. The wake-up of that range read 5.8 us at tt
+  on the first cut and rose as its sources and compensation changed, and no attempt on
+  it is recorded yet. The 1 kHz figure at ss_cold read -18.9 dB before the sources were
+  stacked, and the likely cause, sources near triode under 3.0 V as in 9.3, is not
+  confirmed. These rows stand in signoff/pending with their figures.
+
+10.9 Auto-ranging at ss_cold
+  The autorange bench with the firmware's thresholds (558 and 40 codes) steps 0.5 uA
+  from 5 kOhm only into 50 kOhm at ss_cold, because the 50 kOhm range reads 72.6 kOhm
+  there and the sample lies 44 codes from mid-scale, outside the under-range threshold.
+  An under-range threshold of 46 codes or more would take the step, but its ratio to any
+  over-range threshold inside full scale falls to the 13.4 of the ratio rule. The row
+  autorange_steps records it.
+

@@ -191,7 +191,63 @@ README.
      - wake bench and model bench, run S5: the decks hold the sweep's value alone (10u or
        -10u), and the wakeup row reads 1.32 us worst (ss_cold, -10 uA)
 
-5 Smaller findings
+5 Review of the plan for the third range
+========================================
+
+The plan for the 500 kOhm range and auto-ranging was reviewed before it was built. The
+faults found, their fixes and what covers them are listed in the following table. Run S6
+is the whole sign-off of all six configurations after the third range was built, named in
+the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and result
+   * - R9
+     - The ratio of the 500 kOhm range to ten times the 50 kOhm range under mismatch:
+       about 0.45 % sigma from the resistors alone, so a worst-of-30 row fails, and two
+       runs compare two different samples
+     - high
+     - Both ranges in one deck (benches/ratio.sp); the row ratio_500k at nominal devices
+       at every corner, and the stretch row ratio_500k_spread with 30 samples beside it
+     - ratio bench, run S6: @@R9@@
+   * - R10
+     - Recovery of a collapsed X when light beyond the 500 kOhm range's class-A current
+       is present and the range steps down
+     - high
+     - A catch clamp on X while EN is high (XCATCH from Y, XCATS on EN), and rows
+       rerange and rerange_500k for every step the controller makes at 1 and 20 pF,
+       whose limits are the controller's default re-range counts
+     - rerange bench, run S6: @@R10@@. The clamp conducts about one threshold below
+       VMID, not 0.3 V below (design notes 10.6)
+   * - R11
+     - Offset of the 500 kOhm range with mirror and sources near gm/I of 12 per volt
+     - high
+     - Own mirror pair MN4L and MN5L (7u/28u stacks) and sources XPGL, XPAL, XPZL (two
+       30u/10u stacks each) on their own bias line, with MDL switched with them
+     - offset bench, 30 samples a corner, run S6: @@R11@@
+   * - R12
+     - A done held for two cycles lands inside the re-range count and ends the burst
+       without a sample
+     - medium
+     - The controller acts on the rising edge of done, and a manual step comes with done
+     - logic_bench with done of one to three cycles, codes at each threshold and a done
+       during a count, run S6: @@R12@@
+   * - R13
+     - A sample between two ranges steps down and back up, because the 50 kOhm range
+       reads 7.2 to 13.4 times the 5 kOhm range
+     - medium
+     - No reversal within a request, at most two steps, and the rule that the ratio of
+       the thresholds must exceed 13.4 plus the offset band, stated in the datasheet
+     - logic_bench (reversal cases) and autorange bench at every corner, run S6:
+       @@R13@@
+
+6 Smaller findings
 ==================
 
 The wake-up items were budgeted at 2.4 us. The first landing measured 2.81 us at ss_cold

@@ -20,7 +20,6 @@ XM1     nmosHV   160    1     16   G      G      Y
 XMA1    nmosHV   160    1     16   A      G      XS
 XMA2    nmosHV   160    1     16   B      A      Y
 XMA3    pmosHV   160    0.5   16   M      B      S3
-XSW3L   pmosHV   10     0.5   1    S3     RNG1B  S3L
 XMA1H   nmosHV   1200   1     120  DH     GH     X
 XMPH    pmosHV   460    2     46   DH     DH     SH
 XSWH    pmosHV   80     0.5   8    SH     RNGB   VDDA
@@ -92,7 +91,6 @@ XCATS   pmosHV   20     0.5   2    CD     ENB    VDDA
 PASSIVES_TABLE = """
 name    kind     w      l     b    plus   minus
 XRS3    rppd     1      6     0    S3     VDDA
-XRS3L   rppd     1      6     0    S3L    VDDA
 XRZ1    rppd     1      23    0    A      AC1
 XRZ2    rppd     1      11    3    AC1    AC
 XRZ3    rhigh    1      25    0    AC     AC2
@@ -187,8 +185,8 @@ def replica_pair():
                          + pattern("XM1 XMA1 XMA1 XM1 XM1 XMA1 XMA1 XM1", 4)
                          + [dummy("XM1", 2)]
                          + pattern("XMA2 XMA2 XMA2 XMA2", 4))
-    BANDS["switches"] += pattern("XMA3", 16) + pattern("XSW3L", 1)
-    BANDS["passives"] += [Passive("XRS3"), Passive("XRS3L")]
+    BANDS["switches"] += pattern("XMA3", 16)
+    BANDS["passives"] += [Passive("XRS3")]
 
 
 def mirror():

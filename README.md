@@ -1,28 +1,33 @@
 # RASTIA
 
 RASTIA is a range-switched transimpedance front end for a photodiode input of an IHP
-SG13G2 microcontroller. It turns the photodiode current into a voltage for the on-chip ADC,
-holds the photodiode node at the 1.65 V mid-rail with an input impedance below 100 Ohm, and
-is powered in short bursts by EN. It is built from the kit's sg13_hv devices and runs from a
+SG13G2 microcontroller. It turns the photodiode current into a voltage for the on-chip ADC
+in three ranges (+-1 uA, +-10 uA and +-100 uA), holds the photodiode node at the 1.65 V
+mid-rail, and is powered in short bursts by EN, with auto-ranging inside one burst. It is built from the kit's sg13_hv devices and runs from a
 3.0 to 3.6 V analog supply over -40 to 85 C.
 
 ## 1 Design
 
 A super-transistor current conveyor ("A Novel Super Transistor-Based High-Performance CCII
 and Its Applications", Section II) holds X at VMID and conveys the input current to Z through
-an NMOS cascode mirror. The Z current returns to VMID through the selected range resistor,
-an rhigh of 50 kOhm or an rppd of 5 kOhm. The top of that resistor is read through a sense
+an NMOS cascode mirror. The Z current returns to VMID through the selected range resistor: 500 kOhm (ten rhigh
+units), 50 kOhm (one more unit of the same interdigitated array) or 5 kOhm (an rppd). The top of that resistor is read through a sense
 transmission gate that carries no current and is copied onto the 5 pF sampling load by a
 second conveyor used from Y to X. The transfer is VOUT = VMID - R * I_IN, with I_IN the
-current into IIN, so light on a photodiode with its cathode at IIN raises VOUT.
+current into IIN, so light on a photodiode with its cathode at IIN raises VOUT. RANGE
+selects 50 or 5 kOhm, and RANGE1 selects 500 kOhm whatever RANGE reads. In the 500 kOhm
+range the conveyor runs at a class-A current of about 3 uA from its own bias line, with its
+own mirror pair, diode and Miller zero, and a catch clamp holds X when light exceeds that
+range.
 
 ```
- EN    --[rastia_ls]-- en, enb --------+-----------------+----------------+
- RANGE --[rastia_ls]-- rng, rngb --+---|-------------+   |                |
+ EN     --[rastia_ls]-- en, enb --------+-----------------+----------------+
+ RANGE  --[rastia_ls]-- rng ------+------|-------------+   |                |
+ RANGE1 --[rastia_ls]-- rng1, rng1b |    |             |   |                |
                                    |   |             |   |                |
- IBIAS ---------[rastia_bias: cascoded PMOS and NMOS lines, gated, range-scaled]
+ IBIAS ---------[rastia_bias: cascoded lines, gated, range decode and selects]
                                    |   |             |   |                |
- IIN  ---+-- X, XS --[rastia_ccii]-- Z --[rastia_range: force TG, 50k | 5k, sense TG]-- SENSE
+ IIN  ---+-- X, XS --[rastia_ccii]-- Z --[rastia_range: force TG, 500k | 50k | 5k, sense TG]-- SENSE
  VMID ---+-- Y                                       |                                |
          +--------------------------------------------+ (resistors return to VMID)  |
                                               VOUT --[rastia_buf: CCII from Y to X]--+
@@ -149,7 +154,10 @@ average supply current. The command bench `model` (`rastia/model_bench.py`) writ
 decks around the sign-off netlist at the corner being judged (the conveyor alone, the range
 network, the buffer alone, a `.noise` run of the whole circuit and the supply currents),
 fits the parameters, writes them to `model_parameters.json` in its run folder, and runs the
-whole circuit's AC response beside them. It prints `bw_error_pct`, the row model_bw.
+whole circuit's AC response beside them. It prints `bw_error_pct`, the row model_bw, and
+beside it the 500 kOhm range's bandwidth from the model and from the transistors
+(`bw_500k_model_mhz`, `bw_500k_mhz`, `bw_500k_error_pct`). The 500 kOhm range is fitted
+from its own block runs, since its conveyor runs at a seventh of the class-A current.
 `python3 -m rastia.model PARAMS.json` prints the predictions from a parameter file, with the
 transistor figures of the same corner beside those that the transistors also measure. The
 model's figures and the duty-cycled supply current are in the datasheet.
@@ -157,13 +165,19 @@ model's figures and the duty-cycled supply current are in the datasheet.
 ## 5 Controller
 
 `rtl/rastia_ctrl.sv` runs a burst per sample on the VDDD domain at 20 MHz. A request latches
-the range, raises EN one cycle later, counts the wake-up time (`wake_cycles`, 60 cycles or
-3 us by default), raises READY, and drops EN and READY when the ADC reports done. Its
+the two-bit range, raises EN one cycle later, counts that range's wake-up time (60, 60 and
+160 cycles by default), raises READY, and drops EN and READY at the rising edge of the
+ADC's done. With done the firmware can ask for a step to another range (manual mode), or
+the controller steps one range at a time on the ADC's code against an over-range and an
+under-range threshold (auto mode, at most two steps and no reversal in a request). EN stays
+high through a step, and READY rises again after the new range's re-range count. The ports,
+modes and the rule for the two thresholds are in the datasheet. Its
 self-checking testbench and reset test are in `tests/logic/` and run with `rtl/sim.sh`, and
 `flow/run.sh` takes it through the stock OpenROAD flow on the ihp-sg13g2 platform. The burst
 bench `benches/burst.sp` co-simulates the controller in ngspice through d_cosim and Icarus,
-drives EN and RANGE of the transistor circuit through the level shifters, and prints the
-error of VOUT at the rising edge of READY.
+drives EN, RANGE and RANGE1 of the transistor circuit through the level shifters, and
+prints the error of VOUT at the rising edge of READY. `benches/autorange.sp` runs auto mode
+the same way, with an ideal 12-bit ADC that converts VOUT at each rising edge of READY.
 
 ## 6 Use
 
