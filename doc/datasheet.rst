@@ -26,28 +26,36 @@ The controller ``rastia_ctrl`` on the 1.2 V logic supply runs that burst for the
 
 The main features are the following:
 
-- two ranges selected by RANGE, 50 kOhm for +-10 uA and 5 kOhm for +-100 uA, with the
-  conveyor bias scaled to about 15 uA and 130 uA
-- input impedance below 66 Ohm at 100 kHz, at every corner
-- -3 dB bandwidth of 3.2 MHz or more in the 50 kOhm range and 13.6 MHz or more in the
-  5 kOhm range, with a 10 pF photodiode
-- nonlinearity below 0.06 %FS and untrimmed output offset sigma below 7.2 mV
-- supply rejection of 40 dB or more up to 100 kHz and 23 dB or more at 1 MHz
-- wake-up to 1 %FS in 1.33 us or less from EN, and 6.8 nA or less in power-down
-- 720 uA active in the 5 kOhm range at 3.3 V, 27 C, and 381 uA in the 50 kOhm range
-  (model), so 1.5 uA and 2.9 uA on average at 1 kHz in 4 us bursts
-- a synthesisable burst controller with a programmable wake-up count
+- three ranges, 500 kOhm for +-1 uA selected by RANGE1, and 50 kOhm for +-10 uA and 5 kOhm
+  for +-100 uA selected by RANGE, with the conveyor's class-A current scaled to about
+  3 uA, 15 uA and 130 uA
+- input impedance below 60 Ohm at 100 kHz in the 50 and 5 kOhm ranges and below 1.1 kOhm
+  in the 500 kOhm range, at every corner
+- -3 dB bandwidth of 3.2 MHz or more in the 50 kOhm range, 13.9 MHz or more in the 5 kOhm
+  range and 0.30 MHz or more in the 500 kOhm range, with a 10 pF photodiode
+- nonlinearity below 0.06 %FS and untrimmed output offset sigma below 8.5 mV
+- the 500 kOhm range within 0.04 % of ten times the 50 kOhm range at nominal devices, with
+  0.5 % sigma under mismatch
+- supply rejection of 41 dB or more up to 100 kHz and 24 dB or more at 1 MHz in the 50 and
+  5 kOhm ranges
+- wake-up to 1 %FS in 1 us or less from EN in the 50 and 5 kOhm ranges, and 14.5 nA or
+  less in power-down
+- 710 uA active in the 5 kOhm range at 3.3 V, 27 C, 371 uA in the 50 kOhm range and
+  222 uA in the 500 kOhm range, so 1.5 to 2.8 uA on average at 1 kHz in short bursts
+- a synthesisable burst controller with a wake-up and a re-range count for each range and
+  auto-ranging over the three ranges within one burst
 
 The block diagram is shown below.
 
 ::
 
-   EN    --[rastia_ls]-- en, enb --------+-----------------+----------------+
-   RANGE --[rastia_ls]-- rng, rngb --+---|-------------+   |                |
+   EN     --[rastia_ls]-- en, enb --------+-----------------+----------------+
+   RANGE  --[rastia_ls]-- rng ------+------|-------------+   |                |
+   RANGE1 --[rastia_ls]-- rng1, rng1b |    |             |   |                |
                                      |   |             |   |                |
-   IBIAS ---------[rastia_bias: cascoded PMOS and NMOS lines, gated, range-scaled]
+   IBIAS ---------[rastia_bias: cascoded lines, gated, range decode and selects]
                                      |   |             |   |                |
-   IIN  ---+-- X, XS --[rastia_ccii]-- Z --[rastia_range: force TG, 50k | 5k, sense TG]-- SENSE
+   IIN  ---+-- X, XS --[rastia_ccii]-- Z --[rastia_range: force TG, 500k | 50k | 5k, sense TG]-- SENSE
    VMID ---+-- Y                                       |                                |
            +--------------------------------------------+ (resistors return to VMID)  |
                                                 VOUT --[rastia_buf: CCII from Y to X]--+
@@ -117,11 +125,11 @@ simulated and worked.
 ==================================== ============================ ==========================
 Quantity                             Extreme simulated            Run
 ==================================== ============================ ==========================
-VDDA                                 3.6 V                        S5, X2
-VDDD                                 1.32 V                       S5, X2
-Temperature                          -40 C and 85 C               S5, X2
+VDDA                                 3.6 V                        S6, X2
+VDDD                                 1.32 V                       S6, X2
+Temperature                          -40 C and 85 C               S6, X2
 Input current                        twice full scale, both signs X2 (overload limit case)
-Supply ramp with EN high             0 to VDDA in the startup row  S5
+Supply ramp with EN high             0 to VDDA in the startup row  S6
 ==================================== ============================ ==========================
 
 3.2 Recommended conditions
@@ -148,9 +156,9 @@ Clock of rastia_ctrl                                 20      MHz
 4 Electrical characteristics
 ============================
 
-Every figure below comes from run S5 (``signoff run`` on ``signoff/rastia.toml`` and on the
-five cell configurations, on the circuits, layout and controller as committed with this
-file). Min and max are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C,
+Every figure below comes from run S6 (``.ci/run`` in a fresh clone, so ``signoff run`` on
+``signoff/rastia.toml`` and on the five cell configurations, on the circuits, layout and
+controller as committed with this file). Min and max are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C,
 wcs passives) and ff_hot (3.6 V, 85 C, bcs passives), and typ is tt. The source of each
 figure is marked as follows:
 
@@ -168,61 +176,82 @@ only.
 ========================================= ============== ======= ======= ======= ========= ===
 Characteristic                            Conditions     Min     Typ     Max     Unit      Src
 ========================================= ============== ======= ======= ======= ========= ===
+Transimpedance                            500 kOhm range 327.8   500.0   726.7   kOhm      E
 Transimpedance                            50 kOhm range  32.77   49.99   72.64   kOhm      E
 Transimpedance                            5 kOhm range   4.540   4.986   5.429   kOhm      E
+Ratio 500 kOhm to 10 x 50 kOhm, error     nominal        0.015   0.027   0.032   %         E
+Ratio error sigma, 30 samples             tt                     0.499           %         E
 Transfer error against VMID - I*R_nominal 50 kOhm range          0.18            %FS       E
 Transfer error against VMID - I*R_nominal 5 kOhm range           0.80            %FS       E
-Transfer nonlinearity                     50 kOhm range  0.017   0.017   0.051   %FS       E
+Transfer nonlinearity                     500 kOhm range 0.008   0.008   0.038   %FS       E
+Transfer nonlinearity                     50 kOhm range  0.017   0.017   0.050   %FS       E
 Transfer nonlinearity                     5 kOhm range   0.015   0.017   0.051   %FS       E
 Transfer nonlinearity, model              50 kOhm range  0.014   0.014   0.039   %FS       M
 Transfer nonlinearity, model              5 kOhm range   0.028   0.028   0.048   %FS       M
-Output offset sigma, 30 samples           50 kOhm, 0 A   3.10    4.66    7.11    mV        E
-Input impedance at 100 kHz                50 kOhm range  59.61   61.57   65.24   Ohm       E
-Input impedance at 100 kHz                5 kOhm range   6.87    7.33    7.77    Ohm       E
-Input impedance at 100 kHz, conveyor      50 kOhm range  59.59   61.57   65.24   Ohm       C
--3 dB bandwidth                           50 kOhm range  3.23    5.15    7.47    MHz       E
--3 dB bandwidth                           5 kOhm range   13.68   17.45   17.76   MHz       E
--3 dB bandwidth, 1 pF source              50 kOhm range  2.78    4.11    6.51    MHz       E
--3 dB bandwidth, 20 pF source             50 kOhm range  3.60    5.03    5.95    MHz       E
--3 dB bandwidth, current into Z           50 kOhm range  4.57    6.90    10.71   MHz       C
-Model against transistors, bandwidth      50 kOhm range  0.83    4.38    4.62    %         M
-Conveyor loop phase margin                1 and 20 pF    66.0    78.8    121.5   deg       E
-Buffer loop phase margin                  5 pF load      53.5    61.1    68.4    deg       E
-Buffer loop phase margin, buffer alone    5 pF load      53.5    60.9    68.2    deg       C
-Supply rejection VOUT/VDDA at 1 kHz       50 kOhm range  -69.5   -69.5   -45.7   dB        E
+Output offset sigma, 30 samples           500 kOhm, 0 A          4.72            mV        E
+Output offset sigma, 30 samples           50 kOhm, 0 A   3.66    5.55    8.48    mV        E
+Input impedance at 100 kHz                500 kOhm range 847     1005    1095    Ohm       E
+Input impedance at 100 kHz                50 kOhm range  57.23   59.00   59.28   Ohm       E
+Input impedance at 100 kHz                5 kOhm range   6.61    7.08    7.58    Ohm       E
+Input impedance at 100 kHz, conveyor      50 kOhm range  57.21   59.00   59.28   Ohm       C
+-3 dB bandwidth                           500 kOhm range 0.302   0.494   0.961   MHz       E
+-3 dB bandwidth                           50 kOhm range  3.24    5.43    8.22    MHz       E
+-3 dB bandwidth                           5 kOhm range   13.93   17.76   17.97   MHz       E
+-3 dB bandwidth, 1 pF source              50 kOhm range  2.77    4.19    7.10    MHz       E
+-3 dB bandwidth, 20 pF source             50 kOhm range  3.67    5.29    6.31    MHz       E
+-3 dB bandwidth, current into Z           50 kOhm range  4.46    6.78    10.58   MHz       C
+Model against transistors, bandwidth      50 kOhm range  1.08    4.81    4.81    %         M
+Model against transistors, bandwidth      500 kOhm range 9.4     14.9    33.2    %         M
+Conveyor loop phase margin                1 and 20 pF    64.5    76.8    106.4   deg       E
+Conveyor loop phase margin                500 kOhm range 51.9    66.5    105.6   deg       E
+Buffer loop phase margin                  5 pF load      53.6    61.1    68.4    deg       E
+Buffer loop phase margin, buffer alone    5 pF load      53.5    61.0    68.2    deg       C
+Supply rejection VOUT/VDDA at 1 kHz       500 kOhm range -69.8   -62.9   -20.6   dB        E
+Supply rejection VOUT/VDDA at 1 kHz       50 kOhm range  -70.0   -70.0   -46.3   dB        E
 Supply rejection VOUT/VDDA at 1 kHz       5 kOhm range   -51.2   -50.4   -49.8   dB        E
-Supply rejection VOUT/VDDA at 100 kHz     50 kOhm range  -46.7   -43.6   -40.2   dB        E
-Supply rejection VOUT/VDDA at 100 kHz     5 kOhm range   -46.8   -45.6   -44.2   dB        E
-Supply rejection VOUT/VDDA at 1 MHz       50 kOhm range  -26.7   -23.3   -23.3   dB        E
-Supply rejection VOUT/VDDA at 1 MHz       5 kOhm range   -28.3   -26.5   -24.8   dB        E
+Supply rejection VOUT/VDDA at 100 kHz     500 kOhm range -39.0   -39.0   -16.0   dB        E
+Supply rejection VOUT/VDDA at 100 kHz     50 kOhm range  -47.4   -44.4   -41.0   dB        E
+Supply rejection VOUT/VDDA at 100 kHz     5 kOhm range   -46.7   -45.5   -44.1   dB        E
+Supply rejection VOUT/VDDA at 1 MHz       500 kOhm range -10.3   -10.3   +1.3    dB        E
+Supply rejection VOUT/VDDA at 1 MHz       50 kOhm range  -28.3   -24.1   -24.1   dB        E
+Supply rejection VOUT/VDDA at 1 MHz       5 kOhm range   -28.1   -26.3   -24.7   dB        E
+Input current noise at 100 kHz            500 kOhm range 0.87    0.94    1.00    pA/rtHz   E
 Input current noise at 100 kHz            50 kOhm range  2.96    3.23    3.52    pA/rtHz   E
-Noise-limited resolution                  50 kOhm range  10.9    11.3    11.7    bits      M
+Noise-limited resolution                  500 kOhm range 10.7    11.3    11.7    bits      M
+Noise-limited resolution                  50 kOhm range  10.8    11.2    11.7    bits      M
 Noise-limited resolution                  5 kOhm range   11.8    12.0    12.3    bits      M
-Wake-up from EN to 1 %FS                  50 kOhm, +-FS  0.391   0.625   1.323   us        E
-Bias settling from EN to 1 %              both ranges    0.407   0.565   0.681   us        C
-Level shifter delay, both edges           EN's loads     4.44    4.99    6.19    ns        C
-Start-up from a supply ramp, EN high      full scale     0.02    0.63    1.045   us        E
-VOUT error at READY, 60-cycle count       both ranges    0.000   0.000   0.0004  %FS       E
-Active supply current                     5 kOhm range   658     720     773     uA        E
-Active supply current                     50 kOhm range  381     381     385     uA        M
-Power-down current                        EN low         5.35    5.88    6.76    nA        E
+Wake-up from EN to 1 %FS                  500 kOhm, +-FS 5.35    7.13    10.24   us        E
+Wake-up from EN to 1 %FS                  50 kOhm, +-FS  0.389   0.601   0.975   us        E
+Range step with EN high to 1 %FS          into 50 or 5k  0.219   2.429   2.991   us        E
+Range step with EN high to 1 %FS          50 to 500 kOhm 4.81    5.89    6.82    us        E
+Bias settling from EN to 1 %              both ranges    0.373   0.489   0.693   us        C
+Level shifter delay, both edges           EN's loads     4.45    4.99    6.19    ns        C
+Start-up from a supply ramp, EN high      full scale     0.02    0.61    1.07    us        E
+VOUT error at READY, default counts       50, 5 kOhm     0.000   0.000   0.0004  %FS       E
+VOUT error at the last READY, auto mode   two cases      0.000   0.0054  0.0054  %FS       E
+Active supply current                     5 kOhm range   649     710     763     uA        E
+Active supply current                     50 kOhm range  371     371     375     uA        M
+Active supply current                     500 kOhm range 221     222     225     uA        E
+Power-down current                        EN low         6.05    6.79    14.5    nA        E
 ========================================= ============== ======= ======= ======= ========= ===
 
 The noise figures are .noise estimates of the circuit's small-signal noise at the
 operating point, because ngspice has no periodic noise analysis. The resolution is log2 of
-the full-scale range 2 I_FS over the rms input noise from 333 kHz (one over the wake-up count)
-to pi/2 times the model's bandwidth (7.73 MHz and 26.2 MHz at tt). The active current in
-the 5 kOhm range at ss_cold and ff_hot and the power-down current at tt and ss_cold are the
-transistor runs of the model bench. The power-down current of the extracted netlists is
-almost all ngspice's minimum conductance across their junctions: the tt run reads 0.14 nA
-with gmin at 1e-15 S instead of 1e-12 S. The supply rejection is taken with the ripple on
+the full-scale range 2 I_FS over the rms input noise from one over the range's wake-up
+count to pi/2 times the model's bandwidth (8.12, 26.3 and 0.86 MHz at tt). The active
+current in the 5 and 500 kOhm ranges at ss_cold and ff_hot and the power-down current at
+tt and ss_cold are the transistor runs of the model bench. The power-down current of the
+extracted netlists is almost all conductance that the simulator adds: ngspice's minimum
+conductance across their junctions and the 1 pS from every node to ground (rshunt) that
+the whole circuit's configuration sets. The supply rejection is taken with the ripple on
 VDDA, EN high and zero input. The rows marked C are the drawn cells' own rows: the X
 impedance of the conveyor alone, the bandwidth from a current into Z through the range
 network and buffer, the buffer's loop alone, the settling of a conveyor source unit on VBP
 after EN and the reference step together, and the level shifter's later output past half
-of VDDA.
+of VDDA. The 500 kOhm rows of input impedance, wake-up and supply rejection miss the
+project's own limits and stand in signoff/pending.
 
-The controller's figures are listed in the following table (run S5, source R).
+The controller's figures are listed in the following table (run S6, source R).
 
 ========================================= ======================================== =========
 Characteristic                            Conditions                               Value
@@ -230,8 +259,8 @@ Characteristic                            Conditions                            
 Failures of the self-checking testbench   random request timing, fixed seed        0
 Unknown outputs after reset               unknown inputs and state                 0
 Violations after routing                  stock OpenROAD flow, ihp-sg13g2          0
-Setup slack                               slow corner, 5 % derate, 20 MHz          38.4 ns
-Hold slack                                fast corner, 5 % derate                  0.19 ns
+Setup slack                               slow corner, 5 % derate, 20 MHz          35.7 ns
+Hold slack                                fast corner, 5 % derate                  0.18 ns
 ========================================= ======================================== =========
 
 5 Timing
@@ -284,7 +313,11 @@ ranges, 13.4, plus the offset band, or a sample can step down and then read unde
 under-range threshold in the new range. Auto mode does not reverse within a request, so a
 wrong choice costs resolution but never oscillates. The burst bench uses an over-range
 threshold of 558 codes (0.45 V at a 3.3 V reference) and an under-range threshold of 40
-codes (32 mV), a ratio of 14.0.
+codes (32 mV), a ratio of 14.0. That exceeds 13.4 by less than the offset band, so a
+sample just over the over-range threshold can land under the under-range threshold after
+a step down, where it stays at lower resolution. With these thresholds 0.5 uA is stepped
+from 5 kOhm only into 50 kOhm at ss_cold, where it reads 44 codes from mid-scale (run S6,
+row autorange_steps, pending).
 
 6 Supply current in bursts
 ==========================
@@ -294,33 +327,35 @@ The average supply current is
     I_AVG = I_PD + (I_ACT - I_PD) * f_S * t_ON
 
 with t_ON the wake-up count and the conversion time, so EN is high for 4 us a sample with
-the default count and a 1 us conversion. The model's figures at tt are listed in the
-following table (run S5, source M, ``python3 -m rastia.model`` on the tt parameter file).
+the default counts of the 50 and 5 kOhm ranges and a 1 us conversion, and 9 us in the
+500 kOhm range. The model's figures at tt are listed in the following table (run S6,
+source M, ``python3 -m rastia.model`` on the tt parameter file).
 
-=========== =========== ============== =============
-Sample rate Duty cycle  50 kOhm range  5 kOhm range
-=========== =========== ============== =============
-10 Hz       0.004 %     21.1 nA        34.7 nA
-100 Hz      0.04 %      158.4 nA       293.8 nA
-1 kHz       0.4 %       1.5 uA         2.9 uA
-10 kHz      4 %         15.3 uA        28.8 uA
-100 kHz     40 %        152.5 uA       287.9 uA
-250 kHz     100 %       381.2 uA       719.7 uA
-=========== =========== ============== =============
+=========== ============== ============= ==============
+Sample rate 50 kOhm range  5 kOhm range  500 kOhm range
+=========== ============== ============= ==============
+10 Hz       21.6 nA        35.2 nA       26.8 nA
+100 Hz      155.3 nA       290.7 nA      206.8 nA
+1 kHz       1.5 uA         2.8 uA        2.0 uA
+10 kHz      14.9 uA        28.4 uA       20.0 uA
+100 kHz     148.5 uA       283.9 uA      200.0 uA
+250 kHz     371.2 uA       709.8 uA      222.2 uA (at 111 kHz)
+=========== ============== ============= ==============
 
-Below about 10 Hz the power-down current sets the average (6.8 nA at ff_hot). A shorter
+Below about 10 Hz the power-down current sets the average (6.8 nA at tt in the model
+bench). A shorter
 wake-up count lowers the average in proportion, as long as it stays above the wake-up time
 at the coldest corner of use.
 
 7 Typical curves
 ================
 
-Every curve is generated by ``doc/plot_datasheet.py`` from the folders of run S5
-(``make datasheet RUN=S5``).
+Every curve is generated by ``doc/plot_datasheet.py`` from the folders of run S6
+(``make datasheet RUN=S6``).
 
 .. figure:: datasheet_dc.png
 
-   DC transfer in both ranges at each corner (E).
+   DC transfer in the three ranges at each corner (E).
 
 .. figure:: datasheet_ac.png
 
@@ -329,7 +364,7 @@ Every curve is generated by ``doc/plot_datasheet.py`` from the folders of run S5
 
 .. figure:: datasheet_zin.png
 
-   Input impedance at IIN against frequency, both ranges (E).
+   Input impedance at IIN against frequency, three ranges (E).
 
 .. figure:: datasheet_wake.png
 
@@ -338,15 +373,15 @@ Every curve is generated by ``doc/plot_datasheet.py`` from the folders of run S5
 
 .. figure:: datasheet_noise.png
 
-   Input-referred current noise density, both ranges (E, a .noise estimate).
+   Input-referred current noise density, three ranges (E, a .noise estimate).
 
 .. figure:: datasheet_current.png
 
-   Average supply current against sample rate with EN high for 4 us a sample (M).
+   Average supply current against sample rate with EN high for 4, 4 and 9 us a sample (M).
 
 .. figure:: datasheet_psrr.png
 
-   Supply rejection, VOUT over a ripple on VDDA with EN high and zero input, both ranges
+   Supply rejection, VOUT over a ripple on VDDA with EN high and zero input, three ranges
    (E). Above about 2 MHz, beyond the loops' crossover, the ripple reaches VOUT unrejected.
 
 8 Application information
@@ -405,20 +440,20 @@ strips with its force and sense gates at its head and the sense wire on the resi
 contact, and the two halves of each level shifter's latch side by side. Every cell passes
 the kit's DRC and LVS in its own configuration and the two rules that ``rastia/rules.py``
 measures (LU.b and the wide-line spacing). The cells' sizes and extracted wiring
-capacitance are listed in the following table (run S5).
+capacitance are listed in the following table (run S6).
 
 ============== ========== =========== =========== ============ =========
 Cell           Instances  Width (um)  Height (um) Area (um2)   Wiring
 ============== ========== =========== =========== ============ =========
-rastia_ccii    1          153.1       301.1       46,117       2.32 pF
+rastia_ccii    1          153.1       382.7       58,607       3.23 pF
 rastia_buf     1          75.5        185.8       14,024       0.67 pF
-rastia_bias    1          48.1        117.7       5,668        0.40 pF
-rastia_range   1          25.8        43.7        1,128        0.11 pF
-rastia_ls      2          24.3        15.4        374          0.02 pF
-Total                                             67,685
+rastia_bias    1          49.0        133.3       6,538        0.57 pF
+rastia_range   1          137.3       43.7        6,005        0.32 pF
+rastia_ls      3          24.3        15.4        374          0.02 pF
+Total                                             86,297
 ============== ========== =========== =========== ============ =========
 
-The total counts both level shifters and no top-level routing, because the top cell is
+The total counts the three level shifters and no top-level routing, because the top cell is
 not drawn yet. Its routes are estimated in ``rastia_core`` (50 fF on each bias, enable and
 range line and on VOUT, 20 fF on Z and SENSE). The routed controller takes a 145 um by
 145 um die in the stock flow.

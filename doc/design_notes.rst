@@ -594,3 +594,11 @@ worse of -FS and +FS, and X impedances at 100 kHz as the worse of the two.
   over-range threshold inside full scale falls to the 13.4 of the ratio rule. The row
   autorange_steps records it.
 
+10.10 Model of the 500 kOhm range
+  The model fits the 500 kOhm range from its own block runs at rng = 2, with a fit band of
+  1 kHz to 4 MHz. On the schematics at tt it read 1.053 MHz against 1.047 MHz on the
+  transistors. On the five extracted cells in run S6 it read 0.546, 0.403 and 1.029 MHz
+  against 0.494, 0.302 and 0.961 MHz at tt, ss_cold and ff_hot. The 50 kOhm figure of
+  model_bw stayed within 4.81 %. The 500 kOhm difference is not yet traced and stands in
+  signoff/pending.
+

@@ -92,7 +92,7 @@ The faults, their fixes and what covers them are listed in the following table.
 The whole circuit at typical was reviewed after its first landing. The faults found,
 their fixes and what covers them are listed in the following table. Run S2 is the
 sign-off of the whole circuit with the extracted conveyor, run X1 the crossings
-(doc/crossings.rst), both named in the README.
+(doc/crossings.rst).
 
 .. list-table::
    :header-rows: 1
@@ -151,8 +151,7 @@ sign-off of the whole circuit with the extracted conveyor, run X1 the crossings
 The drawn conveyor, the corners and mismatch, the model, the controller and the datasheet
 were reviewed after run S3. The faults found, their fixes and what covers them are listed
 in the following table. Run S5 is the whole sign-off of all six configurations with every
-cell drawn, run X2 the crossings with the drawn cells (doc/crossings.rst), both named in the
-README.
+cell drawn, and run X2 the crossings with the drawn cells (doc/crossings.rst).
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +214,7 @@ the README.
      - high
      - Both ranges in one deck (benches/ratio.sp); the row ratio_500k at nominal devices
        at every corner, and the stretch row ratio_500k_spread with 30 samples beside it
-     - ratio bench, run S6: @@R9@@
+     - ratio bench, run S6: ratio_500k 0.032 % worst (ss_cold) at nominal devices, met; ratio_500k_spread 0.499 % sigma at tt over 30 samples (stretch row)
    * - R10
      - Recovery of a collapsed X when light beyond the 500 kOhm range's class-A current
        is present and the range steps down
@@ -223,21 +222,21 @@ the README.
      - A catch clamp on X while EN is high (XCATCH from Y, XCATS on EN), and rows
        rerange and rerange_500k for every step the controller makes at 1 and 20 pF,
        whose limits are the controller's default re-range counts
-     - rerange bench, run S6: @@R10@@. The clamp conducts about one threshold below
+     - rerange bench, run S6: rerange 2.99 us worst (ss_cold, 20 pF, 500 to 50 kOhm) and rerange_500k 6.82 us worst (ff_hot, 20 pF), both met. The clamp conducts about one threshold below
        VMID, not 0.3 V below (design notes 10.6)
    * - R11
      - Offset of the 500 kOhm range with mirror and sources near gm/I of 12 per volt
      - high
      - Own mirror pair MN4L and MN5L (7u/28u stacks) and sources XPGL, XPAL, XPZL (two
        30u/10u stacks each) on their own bias line, with MDL switched with them
-     - offset bench, 30 samples a corner, run S6: @@R11@@
+     - offset bench, 30 samples a corner, run S6: offset_500k 4.72 mV sigma at tt, met. The row samples at tt only; a `signoff sim` run at ss_cold outside run S6 read 7.42 mV
    * - R12
      - A done held for two cycles lands inside the re-range count and ends the burst
        without a sample
      - medium
      - The controller acts on the rising edge of done, and a manual step comes with done
      - logic_bench with done of one to three cycles, codes at each threshold and a done
-       during a count, run S6: @@R12@@
+       during a count, run S6: 0 failures; the planted fault ready_one_count_early is caught with 17770 failures
    * - R13
      - A sample between two ranges steps down and back up, because the 50 kOhm range
        reads 7.2 to 13.4 times the 5 kOhm range
@@ -245,7 +244,7 @@ the README.
      - No reversal within a request, at most two steps, and the rule that the ratio of
        the thresholds must exceed 13.4 plus the offset band, stated in the datasheet
      - logic_bench (reversal cases) and autorange bench at every corner, run S6:
-       @@R13@@
+       autorange 0.0054 %FS worst, met at every corner. With thresholds of 558 and 40 codes, 0.5 uA from 5 kOhm takes one step at ss_cold (row autorange_steps, pending)
 
 6 Smaller findings
 ==================
@@ -258,3 +257,10 @@ The sign-off run was estimated at 15 to 35 CPU minutes. Run S1 took about 6 CPU 
 and 1 minute of wall time on 8 cores, without the model and the controller's flow. With
 the drawn conveyor, its extraction and the two planted faults, ``.ci/run`` took 500 s of
 wall time on 8 cores in a fresh clone, and it reproduced the figures of run S2 exactly.
+
+With the third range, run S6 (``.ci/run`` in a fresh clone with an empty HOME) took 4449 s
+of wall time on 8 cores, past the 30-minute aim and inside the 120-minute limit. The whole
+circuit's spec stage took 3987 s of it. Its longest benches are the model bench at
+ss_cold, which now fits three ranges, and the auto-ranging co-simulation on the extracted
+cells, which steps at 1 ns for 25 us.
+
