@@ -210,9 +210,10 @@ def mirror():
 
 
 def low_range():
-    # The stacks of the 500 kOhm pair are placed point-symmetric about a
-    # middle dummy, so each stack position of XMN4L mirrors the same position
-    # of XMN5L and a linear gradient cancels.
+    # The stacks of the 500 kOhm pair are mirrored about a middle dummy, so
+    # each stack position of XMN4L faces the same position of XMN5L. Three
+    # units a side can not share one centroid in a row, and the two centroids
+    # stay a third of a unit pitch apart.
     BANDS["mirror_low"] += ([dummy("XMN4La", 1)]
                             + pattern("XMN4La XMN5Lb XMN5Lc", 1) + [dummy("XMN4La", 1)]
                             + pattern("XMN4Lc XMN4Lb XMN5La", 1) + [dummy("XMN4La", 1)]
