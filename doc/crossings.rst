@@ -111,3 +111,38 @@ and the recovery stays under 0.6 us. The overload run at ss_cold_3v6 in the 50 k
 took about three times as long as the one at ss_cold on the extracted cells. RANGE is still to change only while EN is low, or the wake-up time is to be
 allowed after a change, because the bias lines need it (architecture, section 6), but a
 change with EN high settles within 1.2 us.
+
+4 Third range at the crossed corners
+====================================
+
+Run X3 is the first stage of ``make crossings`` with the third range built: the benches
+of ``crossings/rastia_crossings.toml`` at the four crossed corners, now holding the
+500 kOhm rows and the range steps with EN held (benches/rerange.sp, each step the
+controller makes, at 1 and 20 pF). The later stages of that run, each drawn cell's row
+and the overload and range-change limit cases, were stopped before they finished, so the
+figures of sections 2 and 3 for those still come from run X2. The worst value of each
+third-range and range-step row over the four crossed corners is listed in the following
+table (run X3).
+
+============== ============== ============================== ==========
+Row            Limit          Worst, where                   Status
+============== ============== ============================== ==========
+zin_500k       <= 1000 Ohm    1461 Ohm, ff_hot_wcs           missed
+bw_500k        >= 0.15 MHz    0.310 MHz, ss_cold_3v6         met
+inl_500k       <= 0.5 %FS     0.074 %FS, ff_hot_wcs          met
+rt_500k        310 to 760 k   327.8 to 727.0 kOhm            met
+ratio_500k     <= 0.5 %       0.032 %, ff_hot_3v0            met
+pm_500k        >= 45 deg      51.6 deg, ff_hot_3v0, 20 pF    met
+wake_500k      <= 8 us        10.18 us, ss_cold_3v6, +1 uA   missed
+rerange        <= 3 us        2.93 us, ss_cold_3v6, 20 pF    met
+rerange_500k   <= 8 us        7.05 us, ss_cold_3v6, 20 pF    met
+psrr_1k        <= -40 dB      -25.3 dB, ss_cold_bcs, 500 k   missed
+psrr_100k      <= -40 dB      -23.2 dB, ss_cold_3v6, 500 k   missed
+psrr_1m        <= -20 dB      +1.3 dB, ff_hot_3v0, 500 k     missed
+noise_500k     <= 1.5 pA/rtHz 0.995, ff_hot_3v0 (stretch)    met
+============== ============== ============================== ==========
+
+The rows missed are those that run S6 misses at the locked corners, and they stand in
+signoff/pending. zin_500k reads worst with fast devices and wcs passives, where MA1's gm
+is lowest against the Miller capacitor. The rows of the 50 and 5 kOhm ranges in the same
+run all met their limits except transfer_tt, which holds at typical alone.

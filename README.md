@@ -114,8 +114,8 @@ power-down current is mostly conductance that the simulator adds, its minimum co
 (rshunt) that the whole circuit's configuration sets, and it is judged as simulated.
 
 `signoff/pending` holds the rows missed in run S6, each with its figure and reason, and
-the parts not built yet (the drawn top cell and its configuration, and a crossings run
-with the third range). Five planted faults are judged, and each was caught in run S6. The
+the parts not built or not run yet (the drawn top cell and its configuration, and the
+later stages of the crossings with the third range). Five planted faults are judged, and each was caught in run S6. The
 following table lists them.
 
 | Fault                   | Slip                                                        | Caught by                    |
@@ -130,8 +130,9 @@ The corners were crossed outside sign-off in run X2 (`make crossings`, recorded 
 `doc/crossings.rst`), before the third range was built: slow and cold at 3.6 V, fast and
 hot at 3.0 V, and each process with the other end's resistors and capacitors, with every
 drawn cell's own row and the limit cases of overload recovery and a change of RANGE with
-EN high. `make crossings` now also holds the third range's rows and the range steps, and
-has not been run on this circuit.
+EN high. `make crossings` now also holds the third range's rows and the range steps. Its
+first stage ran on this circuit as run X3 (`doc/crossings.rst`, section 4), and its later
+stages were stopped before they finished.
 
 ## 3 Drawn cells
 
