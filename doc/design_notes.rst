@@ -574,7 +574,9 @@ worse of -FS and +FS, and X impedances at 100 kHz as the worse of the two.
   fixture, the loop bench does the same for both sides of its probe, and the whole
   circuit's configurations set rshunt to 1e12, 1 pS from every node to ground. That is
   1.65 pA at X against the 100 pA dark current, and a few picoamperes a node in the
-  power-down current, which the pd bench reads with it.
+  power-down current, which the pd bench reads with it. The whole circuit's AC deck at
+  ss_cold in the 50 kOhm range, which the model bench runs too, found no operating point
+  on the schematics before rshunt was set, and converges with it.
 
 10.8 Rows left open
   On the five extracted cells (`signoff sim` at tt, ss_cold and ff_hot) the 500 kOhm
@@ -601,4 +603,13 @@ worse of -FS and +FS, and X impedances at 100 kHz as the worse of the two.
   against 0.494, 0.302 and 0.961 MHz at tt, ss_cold and ff_hot. The 50 kOhm figure of
   model_bw stayed within 4.81 %. The 500 kOhm difference is not yet traced and stands in
   signoff/pending.
+
+10.11 Smaller failures of the third range
+  The first cut of the enlarged sources and of MDL had single fingers 15 um wide, beyond
+  the 10 um a finger for which the kit's sg13_hv models are valid. They are drawn as two
+  fingers of 7.5 um, and the stacked sources as three of 10 um. In the autorange bench,
+  50 uA of light present in the operating point gave no operating point at ss_cold, so the
+  light is ramped in while EN is still low. The planted fault range_swap_at_bias no longer
+  applied once the bias cell decoded the range pins itself; it now takes RANGE inverted at
+  the bias cell and is caught by inl (178 %FS at ss_cold, run S6).
 
