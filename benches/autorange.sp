@@ -6,7 +6,10 @@
 .param start={case < 0.5 ? 2 : 1}
 .param light={case < 0.5 ? -50u : -0.5u} iin=0
 .param t_request=2u t_convert=3u t_stop=28u
-.param vref=3.3 over_threshold=558 under_threshold=40
+* The firmware's thresholds in codes from mid-scale: their ratio, 13.9, exceeds
+* the 13.4 of the 50 to 5 kOhm gains at ss_cold, and 46 codes take 0.5 uA in
+* the 50 kOhm range at ss_cold (44 codes) on to the 500 kOhm range.
+.param vref=3.3 over_threshold=640 under_threshold=46
 .func bit(value, k) {floor((value + 0.5) / pow(2, k)) - 2 * floor((value + 0.5) / pow(2, k + 1))}
 .csparam t_stop={t_stop}
 .include $ROOT/benches/fixture_base.inc

@@ -49,13 +49,14 @@ XBCL     B      B      VDDA   VDDA   sg13_hv_pmos w=4u   l=1u          $ a sixti
 
 * ---------------------------------------------------------------- 500 kOhm class-A sources
 * In the 500 kOhm range VBPX turns XPG, XPA and XPZ off and these carry
-* about 3 uA at gm/I near 6 per volt. At 2 uA MA1's gm left X above 1 kOhm at
-* 100 kHz. Each source is a stack of two to keep L within the model's 10 um,
-* and XPAL against XPZL set about half of the range's offset, so they are large.
-XPGL     G      VBPL   PGL    VDDA   sg13_hv_pmos w=30u  l=10u ng=3    $ replica branch at the same density
-XPGL2    PGL    VBPL   VDDA   VDDA   sg13_hv_pmos w=30u  l=10u ng=3
-XPAL     A      VBPL   PAL    VDDA   sg13_hv_pmos w=30u  l=10u ng=3    $ 600 um2 with XPAL2, matched to XPZL
-XPAL2    PAL    VBPL   VDDA   VDDA   sg13_hv_pmos w=30u  l=10u ng=3
+* about 3 uA. At 2 uA MA1's gm left X above 1 kOhm at 100 kHz. A stack has a
+* W/L of 6, so it stays out of triode with the 0.29 V that A leaves it at
+* ss_cold; at a W/L of 1.5 its current followed VDDA. XPAL against XPZL set
+* much of the range's offset, so they are large.
+XPGL     G      VBPL   PGL    VDDA   sg13_hv_pmos w=60u  l=5u  ng=6    $ replica branch at the same density
+XPGL2    PGL    VBPL   VDDA   VDDA   sg13_hv_pmos w=60u  l=5u  ng=6
+XPAL     A      VBPL   PAL    VDDA   sg13_hv_pmos w=60u  l=5u  ng=6    $ 600 um2 with XPAL2, matched to XPZL
+XPAL2    PAL    VBPL   VDDA   VDDA   sg13_hv_pmos w=60u  l=5u  ng=6
 
 * ---------------------------------------------------------------- compensation
 * Miller capacitor across MA2 with a series zero resistor. The zero near
@@ -143,8 +144,8 @@ XMSM     SS     SS     VSS    VSS    sg13_hv_nmos w=40u  l=1u  ng=4    $ wide, V
 * VDDA. The cascode's gate is on Y and its Vsg is close to M1's Vgs, so PZ
 * rests near A and XPZ follows VDDA as XPA does.
 XPZ      PZ     VBPX   VDDA   VDDA   sg13_hv_pmos w=180u l=4u  ng=18   $ matches XPA
-XPZL     PZ     VBPL   PZL    VDDA   sg13_hv_pmos w=30u  l=10u ng=3    $ matches XPAL
-XPZL2    PZL    VBPL   VDDA   VDDA   sg13_hv_pmos w=30u  l=10u ng=3
+XPZL     PZ     VBPL   PZL    VDDA   sg13_hv_pmos w=60u  l=5u  ng=6    $ matches XPAL
+XPZL2    PZL    VBPL   VDDA   VDDA   sg13_hv_pmos w=60u  l=5u  ng=6
 XPZC     Z      Y      PZ     VDDA   sg13_hv_pmos w=20u  l=1u  ng=2    $ cascode, its Vsg puts PZ near A
 
 * ---------------------------------------------------------------- power-down

@@ -312,12 +312,14 @@ ratio of over_threshold to under_threshold must exceed the worst ratio of neighb
 ranges, 13.4, plus the offset band, or a sample can step down and then read under the
 under-range threshold in the new range. Auto mode does not reverse within a request, so a
 wrong choice costs resolution but never oscillates. The burst bench uses an over-range
-threshold of 558 codes (0.45 V at a 3.3 V reference) and an under-range threshold of 40
-codes (32 mV), a ratio of 14.0. That exceeds 13.4 by less than the offset band, so a
+threshold of 640 codes (0.52 V at a 3.3 V reference) and an under-range threshold of 46
+codes (37 mV), a ratio of 13.9. That exceeds 13.4 by less than the offset band, so a
 sample just over the over-range threshold can land under the under-range threshold after
-a step down, where it stays at lower resolution. With these thresholds 0.5 uA is stepped
-from 5 kOhm only into 50 kOhm at ss_cold, where it reads 44 codes from mid-scale (run S6,
-row autorange_steps, pending).
+a step down, where it stays at lower resolution. The under-range threshold is set by the
+50 kOhm range at ss_cold, where 0.5 uA reads 44 codes from mid-scale and must still step
+on to 500 kOhm. The over-range threshold lies just beyond the nominal full scale, so a
+sample up to 0.52 V from mid-scale stays in its range: 1.57 times the 500 kOhm range's
+full scale at ff_hot, where that range reads 328 kOhm.
 
 6 Supply current in bursts
 ==========================

@@ -589,12 +589,23 @@ worse of -FS and +FS, and X impedances at 100 kHz as the worse of the two.
   confirmed. These rows stand in signoff/pending with their figures.
 
 10.9 Auto-ranging at ss_cold
-  The autorange bench with the firmware's thresholds (558 and 40 codes) steps 0.5 uA
-  from 5 kOhm only into 50 kOhm at ss_cold, because the 50 kOhm range reads 72.6 kOhm
-  there and the sample lies 44 codes from mid-scale, outside the under-range threshold.
-  An under-range threshold of 46 codes or more would take the step, but its ratio to any
-  over-range threshold inside full scale falls to the 13.4 of the ratio rule. The row
-  autorange_steps records it.
+  The autorange bench with thresholds of 558 and 40 codes stepped 0.5 uA from 5 kOhm
+  only into 50 kOhm at ss_cold (run S6). The 50 kOhm range reads 72.6 kOhm there, so
+  the sample lay 44 codes from mid-scale, outside the under-range threshold. An
+  under-range threshold of 46 codes or more takes the step, and the ratio rule then
+  needs an over-range threshold above 46 times 13.4, 616 codes, which is about the
+  nominal full scale (620 codes). Case 1 at ss_cold was run with `signoff sim` on the
+  extracted cells for each pair below.
+
+  1. 558 and 46 codes (ratio 12.1): two steps, error 0.0002 %FS. The pair breaks the
+     ratio rule.
+  2. 640 and 46 codes (ratio 13.9, as 14.0 before): two steps, error 0.0002 %FS.
+
+  The second pair is kept. The step decision only needs an overloaded range to read
+  beyond the over-range threshold, and 640 codes (0.52 V) stays well inside the output
+  swing. A sample up to 0.52 V from mid-scale now stays in its range. That is 1.03 times
+  full scale at nominal resistors, and 1.57 times the 500 kOhm range's full scale at
+  ff_hot, where the range reads 328 kOhm.
 
 10.10 Model of the 500 kOhm range
   The model fits the 500 kOhm range from its own block runs at rng = 2, with a fit band of
@@ -613,3 +624,57 @@ worse of -FS and +FS, and X impedances at 100 kHz as the worse of the two.
   applied once the bias cell decoded the range pins itself; it now takes RANGE inverted at
   the bias cell and is caught by inl (178 %FS at ss_cold, run S6).
 
+
+10.12 Operating point of the bias cell at the cold crossings
+  The drawn cells' stage of run X3 found no operating point for the bias cell's bench at
+  ss_cold_3v6 in both ranges and at ss_cold_bcs in the 50 kOhm range: gmin and source
+  stepping failed and the transient stopped with the level shifter's nodes undefined.
+  The bias cell's configurations now set rshunt to 1e12, as the whole circuit's do
+  (10.7). A copy of the failing deck with it read a settling time of 0.515 us.
+
+10.13 Wake-up of the 500 kOhm range
+  The wake bench at ss_cold and +1 uA was rerun from run S6's decks with more nodes
+  written. VBPL fell from VDDA at 0.47 V/us and reached its level 3 us after EN, because
+  the diode's 2 uA slews the 4 pF or so of the six stacked sources' gates. The range's class-A
+  sources stayed off until then, so the photodiode's 10 pF charged by 0.2 V and the loop
+  started far from its operating point. VOUT went up to 2.9 V and down to 0.2 V. Then
+  the Miller copy on NZ, which the triode cascode had pulled down with Z, recovered
+  through 500 kOhm for another 4 us. Each attempt below was an edited copy of the
+  extracted wake decks at tt, ss_cold and ff_hot and at +-1 uA. The figure given is the
+  time to 1% of full scale at ss_cold, the worst corner.
+
+  1. The VBPL diode branch at five times its current (10 uA): 7.25 us (tt 4.75 us).
+  2. Attempt 1 with the Miller copy's switch XSWR off in the 500 kOhm range: 5.80 us at
+     +1 uA, but 8.01 us at -1 uA (tt 7.33 us). The copy stays.
+  3. Attempt 1 with the sources at four times their W/L (10.14): 6.39 us at a quarter of
+     their area and 6.98 us at the same area (tt 4.52 us).
+
+  The bias cell's VBPL branch now carries 10 uA. XMpl is 100u/5u, ten fingers of the
+  sources' density, and XMplc, XMplsw and XMpls are five times as wide. The cell grew from
+  49.0 x 133.3 um to 50.3 x 157.1 um, and the range draws 8 uA more.
+
+10.14 Supply rejection of the 500 kOhm range at 1 kHz
+  The psrr decks of run S6 were rerun with the operating point and the 1 kHz response of
+  each node of the range's sources written. At ss_cold A sits at 2.714 V under 3.0 V. The
+  XPAL stack, at W/L 1.5 and 3 uA, has 0.286 V across it and works in triode. The XPZL
+  stack has 0.364 V, because XPZC's Vsg at 3 uA is smaller than MA2's Vgs. PZ also follows
+  VDDA by 0.30 V/V through the body effect of XPZC, whose well is on VDDA. The two stacks'
+  currents therefore follow VDDA by different amounts, and Z moved 0.094 V/V (-20.6 dB),
+  against 0.0008 V/V at tt. Each attempt below was an edited copy of the extracted psrr
+  decks. Figures are in dB at 1 kHz and 100 kHz at ss_cold.
+
+  1. A cascode of its own for XPZL, gate on Y, so that PZ sits nearer A: 2, 3 and 40 um
+     wide read +1.8, -9.9 and -20.4 at 1 kHz. Moving PZ doesn't cancel currents in triode.
+  2. Sources and diode at two and four times the W/L at a half and a quarter of the
+     length, with the same width: -36.9 and -37.7 at 1 kHz, and -21.7 and -21.8 at 100 kHz.
+  3. Four times the W/L with a cascode of its own whose body is on its source, so that PZ
+     no longer follows VDDA: 3 um read -41.7 at 1 kHz, and 6 um read -38.8. At tt, 100 kHz
+     fell from -38.7 to -29.0 dB, and the cascode needs a well of its own.
+  4. Four times the W/L at the same area, each device 60u/5u in six fingers and the diode
+     100u/5u: -41.6 and -22.3 at ss_cold, -61.1 and -38.2 at tt, and -72.2 and -33.8 at
+     ff_hot. The 1 MHz figure stayed at -2.0, -10.6 and +1.2 dB.
+
+  The fourth is kept, because it needs no new device and leaves the drawn footprint as
+  it was. On 30 mismatch samples on the extracted cells, the offset sigma of the range
+  read 5.22 mV at tt and 8.18 mV at ss_cold. Before, it read 4.72 mV at tt (run S6) and
+  7.42 mV at ss_cold.

@@ -40,10 +40,10 @@ XMrng       pmosHV  4     0.4   1   VBPH     SEL5B   VBP
 XMrngoff    pmosHV  2     0.4   1   VBPH     SEL5    VDDA
 XMx         pmosHV  40    0.4   4   VBPX     RNG1    VBP
 XMxoff      pmosHV  2     0.4   1   VBPX     RNG1B   VDDA
-XMpl        pmosHV  10    10    1   VBPL     VBPL    VDDA
-XMplc       nmosHV  4     1     1   VBPL     VBNC    npl
-XMplsw      nmosHV  2     0.45  1   npl      RNG1    npls
-XMpls       nmosHV  3.2   2     1   npls     VBN     VSS
+XMpl        pmosHV  100   5     10  VBPL     VBPL    VDDA
+XMplc       nmosHV  20    1     2   VBPL     VBNC    npl
+XMplsw      nmosHV  10    0.45  1   npl      RNG1    npls
+XMpls       nmosHV  16    2     2   npls     VBN     VSS
 XMploff     pmosHV  1     1     1   VBPL     RNG1    VDDA
 XMploffe    pmosHV  1     1     1   VBPL     EN      VDDA
 XMsense     pmosHV  10    2     1   sense    VBP     VDDA
@@ -82,18 +82,19 @@ OUTPUT = "build/gds/rastia_bias.gds"
 # PCell and (NAME) is a one-finger dummy of that device. Each reference is
 # interdigitated with the mirrors that copy it, with dummies at both ends.
 # LOWER/UPPER lays resistor UPPER over resistor LOWER. The range decoder
-# takes the left of the third and fourth bands, and XMpl sits over the
-# 500 kOhm sink at their right.
+# takes the left of the third and fourth bands. Two fingers of XMpl sit over
+# the 500 kOhm sink at their right, and its other eight take a band of their own.
 BANDS = [
     ("nmosHV", "(XMref) XMsink XMref XMsink XMnsense XMsenseld XMsink XMref XMsink (XMref)"
                "  XMoffn XMoffsns"),
     ("nmosHV", "(XMrefc) XMsinkc XMrefc XMsinkc XMsinkc XMrefc XMsinkc (XMrefc)"
                "  XMrefen XMnboost XMnboostc XMoffnc"),
     ("nmosHV", "XMd5n1 XMd5n2 XMd5in XMd50n1 XMd50n2 XMd50in"
-               "  XMboostlim XMboostlc  XMplc XMplsw XMpls"),
-    ("pmosHV", "XMd5p1 XMd5p2 XMd5ip XMd50p1 XMd50p2 XMd50ip  XMploff XMploffe XMpl"),
+               "  XMboostlim XMboostlc  XMplc*2 XMplsw XMpls*2"),
+    ("pmosHV", "XMd5p1 XMd5p2 XMd5ip XMd50p1 XMd50p2 XMd50ip  XMploff XMploffe XMpl*2"),
     ("pmosHV", "(XMp) XMp*2 XMp*2 XMsense XMnpull XMp*2 XMp*2 (XMp)  XMoffp"),
     ("pmosHV", "(XMpc) XMpc*4 XMpc*4 (XMpc)  XMx*4 XMxoff XMrng XMrngoff XMboost XMboostc"),
+    ("pmosHV", "XMpl*8"),
     ("pmosHV", "XMoffpc XMoffnsns XMnboostl XMnboostlc  XRrefc/XRpc"),
 ]
 

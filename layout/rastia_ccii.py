@@ -29,10 +29,10 @@ XPG     pmosHV   180    4     18   G      VBPX   VDDA
 XPA     pmosHV   180    4     18   A      VBPX   VDDA
 XPB     pmosHV   40     2     4    B      VBP    VDDA
 XBCL    pmosHV   4      1     1    B      B      VDDA
-XPGL    pmosHV   30     10    3    G      VBPL   PGL
-XPGL2   pmosHV   30     10    3    PGL    VBPL   VDDA
-XPAL    pmosHV   30     10    3    A      VBPL   PAL
-XPAL2   pmosHV   30     10    3    PAL    VBPL   VDDA
+XPGL    pmosHV   60     5     6    G      VBPL   PGL
+XPGL2   pmosHV   60     5     6    PGL    VBPL   VDDA
+XPAL    pmosHV   60     5     6    A      VBPL   PAL
+XPAL2   pmosHV   60     5     6    PAL    VBPL   VDDA
 XSWZ    pmosHV   10     0.5   1    AC     RNGB   AC1
 XSWZL   pmosHV   10     0.5   1    AC2    RNG1   AC
 XMD     nmosHV   30     2     3    M      M      SD
@@ -65,8 +65,8 @@ XPSH    pmosHV   160    2     16   VCN    VBPH   VDDA
 XMSC    nmosHV   24     0.5   3    VCN    VCN    SS
 XMSM    nmosHV   40     1     4    SS     SS     VSS
 XPZ     pmosHV   180    4     18   PZ     VBPX   VDDA
-XPZL    pmosHV   30     10    3    PZ     VBPL   PZL
-XPZL2   pmosHV   30     10    3    PZL    VBPL   VDDA
+XPZL    pmosHV   60     5     6    PZ     VBPL   PZL
+XPZL2   pmosHV   60     5     6    PZL    VBPL   VDDA
 XPZC    pmosHV   20     1     2    Z      Y      PZ
 XCLN    nmosHV   4      0.5   1    X      ENB    Y
 XCLP    pmosHV   8      0.5   1    X      EN     Y
@@ -223,10 +223,10 @@ def low_range():
     # lower ones the band above, in the opposite order, so the two stacks
     # have one centroid.
     BANDS["sources_low_1"] += ([dummy("XPAL", 1)]
-                               + pattern("XPGL XPAL XPZL XPZL XPAL XPAL XPZL XPGL XPGL", 1)
+                               + pattern("XPGL XPAL XPZL XPZL XPAL XPAL XPZL XPGL XPGL", 2)
                                + [dummy("XPAL", 1)])
     BANDS["sources_low_2"] += ([dummy("XPAL", 1)]
-                               + pattern("XPGL2 XPZL2 XPAL2 XPAL2 XPZL2 XPZL2 XPAL2 XPGL2 XPGL2", 1)
+                               + pattern("XPGL2 XPZL2 XPAL2 XPAL2 XPZL2 XPZL2 XPAL2 XPGL2 XPGL2", 2)
                                + [dummy("XPAL", 1)])
     BANDS["switches"] += pattern("XTGLP", 1)
 
