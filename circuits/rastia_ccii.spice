@@ -169,7 +169,7 @@ XOFFD    DH     EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=1u          $ gate of
 * into X once X is one threshold below Y, and a step to a lower range starts
 * from there. Recharging X from that depth sets the time of such a step with a
 * 20 pF source. The clamp is off in every range's normal swing.
-XCATCH   CD     Y      X      VSS    sg13_hv_nmos w=80u  l=0.5u ng=8   $ wide and short, so it catches X as high as it can from Y
+XCATCH   CD     Y      X      VSS    sg13_hv_nmos w=160u l=0.5u ng=16  $ wide and short, so it catches X as high as it can from Y; 160 um for the 500 to 50 kOhm step
 XCATS    CD     ENB    VDDA   VDDA   sg13_hv_pmos w=20u  l=0.5u ng=2   $ on only while EN is high
 
 .ends rastia_ccii

@@ -582,11 +582,9 @@ worse of -FS and +FS, and X impedances at 100 kHz as the worse of the two.
   On the five extracted cells (`signoff sim` at tt, ss_cold and ff_hot) the 500 kOhm
   range read 1095 Ohm at X at ff_hot, a wake-up of 10.2 us at ss_cold and 7.1 us at tt
   against 8 us, and supply rejection of -20.6 dB at 1 kHz and -16.0 dB at 100 kHz at
-  ss_cold and +1.3 dB at 1 MHz at ff_hot. The wake-up of that range read 5.8 us at tt
-  on the first cut and rose as its sources and compensation changed, and no attempt on
-  it is recorded yet. The 1 kHz figure at ss_cold read -18.9 dB before the sources were
-  stacked, and the likely cause, sources near triode under 3.0 V as in 9.3, is not
-  confirmed. These rows stand in signoff/pending with their figures.
+  ss_cold and +1.3 dB at 1 MHz at ff_hot (run S6). The wake-up and the 1 kHz figure were
+  repaired later (10.13 and 10.14). The X impedance and the 100 kHz and 1 MHz figures stay
+  open in signoff/pending with the figures of run S7.
 
 10.9 Auto-ranging at ss_cold
   The autorange bench with thresholds of 558 and 40 codes stepped 0.5 uA from 5 kOhm
@@ -678,3 +676,19 @@ worse of -FS and +FS, and X impedances at 100 kHz as the worse of the two.
   it was. On 30 mismatch samples on the extracted cells, the offset sigma of the range
   read 5.22 mV at tt and 8.18 mV at ss_cold. Before, it read 4.72 mV at tt (run S6) and
   7.42 mV at ss_cold.
+
+10.15 The step from 500 to 50 kOhm after the repairs
+  Run S7, the whole sign-off after 10.13 and 10.14, read 3.001 us for the step from 500
+  to 50 kOhm at full scale of the new range with 20 pF at ss_cold, against the 3 us of
+  the rerange row (2.99 us in run S6). X, caught about one threshold below VMID, then
+  recharged at 0.44 V/us for 1.9 us before the loop closed. Each attempt below was an
+  edited copy of the extracted deck.
+
+  1. XMploff at 4u/0.5u, so VBPL leaves the sources sooner: 3.001 us.
+  2. XCATCH at twice and three times its width: 2.965 and 2.945 us.
+  3. XCATCH at twice its width and XCATS at twice its width: 2.965 us.
+
+  XCATCH is now 160u/0.5u in sixteen fingers, in the same band of the drawn conveyor.
+  Run S7 also read 0.619 % for the stretch row ratio_500k_spread (0.499 % in run S6). The
+  row carries the 500 kOhm range's offset, which rose with the sources' W/L (10.14). No
+  attempt on it is recorded yet, and it stands in signoff/pending.

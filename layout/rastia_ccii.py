@@ -83,7 +83,7 @@ XOFFDH  pmosHV   1      1     1    DH     RNG    VDDA
 XSWR    nmosHV   4      0.45  1    NR2    RNGB   NZ
 XOFFR   nmosHV   1      0.45  1    NR2    RNG    VSS
 XSWV    nmosHV   4      0.45  1    NZV    RNG1B  NZ
-XCATCH  nmosHV   80     0.5   8    CD     Y      X
+XCATCH  nmosHV   160    0.5   16   CD     Y      X
 XCATS   pmosHV   20     0.5   2    CD     ENB    VDDA
 """
 
@@ -262,7 +262,7 @@ def power_down():
 
 
 def catch_clamp():
-    BANDS["cascode"] += pattern("XCATCH", 8)
+    BANDS["cascode"] += pattern("XCATCH", 16)
     BANDS["sources_low_2"] += pattern("XCATS", 2)
 
 

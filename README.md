@@ -126,13 +126,15 @@ following table lists them.
 | mirror_drains_exchanged | drains of the mirror diode and X-side mirror device exchanged in the conveyor's layout | LVS, nets M and NX wired differently |
 | kelvin_sense_drawn_at_z | the 50 kOhm sense gate drawn onto Z instead of the resistor's head | LVS, Z and the 50 kOhm head unmatched |
 
-The corners were crossed outside sign-off in run X2 (`make crossings`, recorded in
-`doc/crossings.rst`), before the third range was built: slow and cold at 3.6 V, fast and
-hot at 3.0 V, and each process with the other end's resistors and capacitors, with every
-drawn cell's own row and the limit cases of overload recovery and a change of RANGE with
-EN high. `make crossings` now also holds the third range's rows and the range steps. Its
-first stage ran on this circuit as run X3 (`doc/crossings.rst`, section 4), and its later
-stages were stopped before they finished.
+The corners were crossed outside sign-off in run X4 (`make crossings`, recorded in
+`doc/crossings.rst`) on the circuits, layouts and benches of run S7: slow and cold at
+3.6 V, fast and hot at 3.0 V, and each process with the other end's resistors and
+capacitors, with the rows of all three ranges, the range steps with EN held, every drawn
+cell's own row and the limit cases of overload recovery and a change of RANGE with EN
+high. Every row of the 50 and 5 kOhm ranges and every drawn cell's row was met at every
+crossing, except transfer_tt, which compares against nominal resistors and is not read
+there. The third range missed zin_500k, psrr_100k and psrr_1m there as at the locked
+corners.
 
 ## 3 Drawn cells
 
