@@ -31,8 +31,11 @@ ff_hot_wcs      ff      3.6 V   85 C   wcs             1.32 V
 2 Results
 =========
 
-Every figure below comes from run X4, ``make crossings`` on the circuits, layouts and
-benches as committed with this file, with the three ranges built. The rows idd_active and
+Every figure below comes from run X4, ``make crossings`` with the three ranges built, on
+the circuits, layouts and benches of run S7. The only change since is the catch clamp
+XCATCH at twice its width (design notes 10.15), which acts only while X is pulled below
+VMID by light beyond the 500 kOhm range's class-A current; the crossings were not rerun
+after it. The rows idd_active and
 idd_pd were run at every crossing, although the specification sets them at one corner.
 The row transfer_tt compares against the nominal resistor values, which hold only at
 typical, so it is not read here (run X4 read 9.2 to 52.7 %FS at the crossings). The

@@ -33,15 +33,15 @@ The main features are the following:
   in the 500 kOhm range, at every corner
 - -3 dB bandwidth of 3.2 MHz or more in the 50 kOhm range, 13.9 MHz or more in the 5 kOhm
   range and 0.30 MHz or more in the 500 kOhm range, with a 10 pF photodiode
-- nonlinearity below 0.06 %FS and untrimmed output offset sigma below 8.5 mV
-- the 500 kOhm range within 0.04 % of ten times the 50 kOhm range at nominal devices, with
-  0.5 % sigma under mismatch
+- nonlinearity below 0.06 %FS and untrimmed output offset sigma below 8 mV
+- the 500 kOhm range within 0.08 % of ten times the 50 kOhm range at nominal devices, with
+  0.54 % sigma under mismatch
 - supply rejection of 41 dB or more up to 100 kHz and 24 dB or more at 1 MHz in the 50 and
   5 kOhm ranges
-- wake-up to 1 %FS in 1 us or less from EN in the 50 and 5 kOhm ranges, and 14.5 nA or
-  less in power-down
+- wake-up to 1 %FS in 1 us or less from EN in the 50 and 5 kOhm ranges and in 7.3 us or
+  less in the 500 kOhm range, and 15.1 nA or less in power-down with VDDD on
 - 710 uA active in the 5 kOhm range at 3.3 V, 27 C, 371 uA in the 50 kOhm range and
-  222 uA in the 500 kOhm range, so 1.5 to 2.8 uA on average at 1 kHz in short bursts
+  230 uA in the 500 kOhm range, so 1.5 to 2.8 uA on average at 1 kHz in short bursts
 - a synthesisable burst controller with a wake-up and a re-range count for each range and
   auto-ranging over the three ranges within one burst
 
@@ -125,11 +125,11 @@ simulated and worked.
 ==================================== ============================ ==========================
 Quantity                             Extreme simulated            Run
 ==================================== ============================ ==========================
-VDDA                                 3.6 V                        S6, X2
-VDDD                                 1.32 V                       S6, X2
-Temperature                          -40 C and 85 C               S6, X2
-Input current                        twice full scale, both signs X2 (overload limit case)
-Supply ramp with EN high             0 to VDDA in the startup row  S6
+VDDA                                 3.6 V                        S8, X4
+VDDD                                 1.32 V                       S8, X4
+Temperature                          -40 C and 85 C               S8, X4
+Input current                        twice full scale, both signs X4 (overload limit case)
+Supply ramp with EN high             0 to VDDA in the startup row  S8
 ==================================== ============================ ==========================
 
 3.2 Recommended conditions
@@ -156,7 +156,7 @@ Clock of rastia_ctrl                                 20      MHz
 4 Electrical characteristics
 ============================
 
-Every figure below comes from run S6 (``.ci/run`` in a fresh clone, so ``signoff run`` on
+Every figure below comes from run S8 (``.ci/run`` in a fresh clone, so ``signoff run`` on
 ``signoff/rastia.toml`` and on the five cell configurations, on the circuits, layout and
 controller as committed with this file). Min and max are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C,
 wcs passives) and ff_hot (3.6 V, 85 C, bcs passives), and typ is tt. The source of each
@@ -176,63 +176,63 @@ only.
 ========================================= ============== ======= ======= ======= ========= ===
 Characteristic                            Conditions     Min     Typ     Max     Unit      Src
 ========================================= ============== ======= ======= ======= ========= ===
-Transimpedance                            500 kOhm range 327.8   500.0   726.7   kOhm      E
+Transimpedance                            500 kOhm range 327.7   500.0   727.0   kOhm      E
 Transimpedance                            50 kOhm range  32.77   49.99   72.64   kOhm      E
 Transimpedance                            5 kOhm range   4.540   4.986   5.429   kOhm      E
-Ratio 500 kOhm to 10 x 50 kOhm, error     nominal        0.015   0.027   0.032   %         E
-Ratio error sigma, 30 samples             tt                     0.499           %         E
+Ratio 500 kOhm to 10 x 50 kOhm, error     nominal        0.014   0.027   0.072   %         E
+Ratio error sigma, 30 samples             tt                     0.544           %         E
 Transfer error against VMID - I*R_nominal 50 kOhm range          0.18            %FS       E
 Transfer error against VMID - I*R_nominal 5 kOhm range           0.80            %FS       E
-Transfer nonlinearity                     500 kOhm range 0.008   0.008   0.038   %FS       E
+Transfer nonlinearity                     500 kOhm range 0.008   0.008   0.039   %FS       E
 Transfer nonlinearity                     50 kOhm range  0.017   0.017   0.050   %FS       E
 Transfer nonlinearity                     5 kOhm range   0.015   0.017   0.051   %FS       E
 Transfer nonlinearity, model              50 kOhm range  0.014   0.014   0.039   %FS       M
 Transfer nonlinearity, model              5 kOhm range   0.028   0.028   0.048   %FS       M
-Output offset sigma, 30 samples           500 kOhm, 0 A          4.72            mV        E
-Output offset sigma, 30 samples           50 kOhm, 0 A   3.66    5.55    8.48    mV        E
-Input impedance at 100 kHz                500 kOhm range 847     1005    1095    Ohm       E
+Output offset sigma, 30 samples           500 kOhm, 0 A          6.07            mV        E
+Output offset sigma, 30 samples           50 kOhm, 0 A   3.07    4.91    7.81    mV        E
+Input impedance at 100 kHz                500 kOhm range 857     1005    1082    Ohm       E
 Input impedance at 100 kHz                50 kOhm range  57.23   59.00   59.28   Ohm       E
 Input impedance at 100 kHz                5 kOhm range   6.61    7.08    7.58    Ohm       E
-Input impedance at 100 kHz, conveyor      50 kOhm range  57.21   59.00   59.28   Ohm       C
--3 dB bandwidth                           500 kOhm range 0.302   0.494   0.961   MHz       E
--3 dB bandwidth                           50 kOhm range  3.24    5.43    8.22    MHz       E
--3 dB bandwidth                           5 kOhm range   13.93   17.76   17.97   MHz       E
--3 dB bandwidth, 1 pF source              50 kOhm range  2.77    4.19    7.10    MHz       E
--3 dB bandwidth, 20 pF source             50 kOhm range  3.67    5.29    6.31    MHz       E
--3 dB bandwidth, current into Z           50 kOhm range  4.46    6.78    10.58   MHz       C
-Model against transistors, bandwidth      50 kOhm range  1.08    4.81    4.81    %         M
-Model against transistors, bandwidth      500 kOhm range 9.4     14.9    33.2    %         M
-Conveyor loop phase margin                1 and 20 pF    64.5    76.8    106.4   deg       E
-Conveyor loop phase margin                500 kOhm range 51.9    66.5    105.6   deg       E
-Buffer loop phase margin                  5 pF load      53.6    61.1    68.4    deg       E
-Buffer loop phase margin, buffer alone    5 pF load      53.5    61.0    68.2    deg       C
-Supply rejection VOUT/VDDA at 1 kHz       500 kOhm range -69.8   -62.9   -20.6   dB        E
+Input impedance at 100 kHz, conveyor      50 kOhm range  57.21   59.00   59.29   Ohm       C
+-3 dB bandwidth                           500 kOhm range 0.302   0.493   0.961   MHz       E
+-3 dB bandwidth                           50 kOhm range  3.24    5.43    8.20    MHz       E
+-3 dB bandwidth                           5 kOhm range   13.90   17.74   17.97   MHz       E
+-3 dB bandwidth, 1 pF source              50 kOhm range  2.77    4.20    7.11    MHz       E
+-3 dB bandwidth, 20 pF source             50 kOhm range  3.67    5.28    6.29    MHz       E
+-3 dB bandwidth, current into Z           50 kOhm range  4.46    6.77    10.56   MHz       C
+Model against transistors, bandwidth      50 kOhm range  1.05    4.68    4.68    %         M
+Model against transistors, bandwidth      500 kOhm range 9.6     15.0    33.4    %         M
+Conveyor loop phase margin                1 and 20 pF    64.4    76.6    106.5   deg       E
+Conveyor loop phase margin                500 kOhm range 52.9    67.6    105.8   deg       E
+Buffer loop phase margin                  5 pF load      53.6    61.2    68.6    deg       E
+Buffer loop phase margin, buffer alone    5 pF load      53.5    61.1    68.3    deg       C
+Supply rejection VOUT/VDDA at 1 kHz       500 kOhm range -72.2   -61.1   -41.7   dB        E
 Supply rejection VOUT/VDDA at 1 kHz       50 kOhm range  -70.0   -70.0   -46.3   dB        E
 Supply rejection VOUT/VDDA at 1 kHz       5 kOhm range   -51.2   -50.4   -49.8   dB        E
-Supply rejection VOUT/VDDA at 100 kHz     500 kOhm range -39.0   -39.0   -16.0   dB        E
-Supply rejection VOUT/VDDA at 100 kHz     50 kOhm range  -47.4   -44.4   -41.0   dB        E
+Supply rejection VOUT/VDDA at 100 kHz     500 kOhm range -37.5   -37.5   -22.4   dB        E
+Supply rejection VOUT/VDDA at 100 kHz     50 kOhm range  -47.6   -44.7   -41.2   dB        E
 Supply rejection VOUT/VDDA at 100 kHz     5 kOhm range   -46.7   -45.5   -44.1   dB        E
-Supply rejection VOUT/VDDA at 1 MHz       500 kOhm range -10.3   -10.3   +1.3    dB        E
-Supply rejection VOUT/VDDA at 1 MHz       50 kOhm range  -28.3   -24.1   -24.1   dB        E
-Supply rejection VOUT/VDDA at 1 MHz       5 kOhm range   -28.1   -26.3   -24.7   dB        E
-Input current noise at 100 kHz            500 kOhm range 0.87    0.94    1.00    pA/rtHz   E
+Supply rejection VOUT/VDDA at 1 MHz       500 kOhm range -10.2   -10.2   +1.3    dB        E
+Supply rejection VOUT/VDDA at 1 MHz       50 kOhm range  -28.5   -24.1   -24.1   dB        E
+Supply rejection VOUT/VDDA at 1 MHz       5 kOhm range   -28.1   -26.3   -24.6   dB        E
+Input current noise at 100 kHz            500 kOhm range 1.04    1.12    1.18    pA/rtHz   E
 Input current noise at 100 kHz            50 kOhm range  2.96    3.23    3.52    pA/rtHz   E
-Noise-limited resolution                  500 kOhm range 10.7    11.3    11.7    bits      M
+Noise-limited resolution                  500 kOhm range 10.5    11.1    11.4    bits      M
 Noise-limited resolution                  50 kOhm range  10.8    11.2    11.7    bits      M
 Noise-limited resolution                  5 kOhm range   11.8    12.0    12.3    bits      M
-Wake-up from EN to 1 %FS                  500 kOhm, +-FS 5.35    7.13    10.24   us        E
-Wake-up from EN to 1 %FS                  50 kOhm, +-FS  0.389   0.601   0.975   us        E
-Range step with EN high to 1 %FS          into 50 or 5k  0.219   2.429   2.991   us        E
-Range step with EN high to 1 %FS          50 to 500 kOhm 4.81    5.89    6.82    us        E
-Bias settling from EN to 1 %              both ranges    0.373   0.489   0.693   us        C
-Level shifter delay, both edges           EN's loads     4.45    4.99    6.19    ns        C
-Start-up from a supply ramp, EN high      full scale     0.02    0.61    1.07    us        E
+Wake-up from EN to 1 %FS                  500 kOhm, +-FS 3.22    4.52    7.23    us        E
+Wake-up from EN to 1 %FS                  50 kOhm, +-FS  0.383   0.591   0.967   us        E
+Range step with EN high to 1 %FS          into 50 or 5k  0.219   2.397   2.965   us        E
+Range step with EN high to 1 %FS          50 to 500 kOhm 1.71    2.52    3.56    us        E
+Bias settling from EN to 1 %              both ranges    0.411   0.510   0.549   us        C
+Level shifter delay, both edges           EN's loads     4.44    4.99    6.18    ns        C
+Start-up from a supply ramp, EN high      full scale     0.02    0.59    1.07    us        E
 VOUT error at READY, default counts       50, 5 kOhm     0.000   0.000   0.0004  %FS       E
-VOUT error at the last READY, auto mode   two cases      0.000   0.0054  0.0054  %FS       E
+VOUT error at the last READY, auto mode   two cases      0.000   0.0002  0.0002  %FS       E
 Active supply current                     5 kOhm range   649     710     763     uA        E
 Active supply current                     50 kOhm range  371     371     375     uA        M
-Active supply current                     500 kOhm range 221     222     225     uA        E
-Power-down current                        EN low         6.05    6.79    14.5    nA        E
+Active supply current                     500 kOhm range 229     230     233     uA        E
+Power-down current                        EN low         6.46    7.25    15.1    nA        E
 ========================================= ============== ======= ======= ======= ========= ===
 
 The noise figures are .noise estimates of the circuit's small-signal noise at the
@@ -248,10 +248,19 @@ VDDA, EN high and zero input. The rows marked C are the drawn cells' own rows: t
 impedance of the conveyor alone, the bandwidth from a current into Z through the range
 network and buffer, the buffer's loop alone, the settling of a conveyor source unit on VBP
 after EN and the reference step together, and the level shifter's later output past half
-of VDDA. The 500 kOhm rows of input impedance, wake-up and supply rejection miss the
-project's own limits and stand in signoff/pending.
+of VDDA. The 500 kOhm rows of input impedance and of supply rejection at 100 kHz and
+1 MHz miss the project's own limits and stand in signoff/pending, as does the stretch row
+of the ratio's spread.
 
-The controller's figures are listed in the following table (run S6, source R).
+With VDDD absent, run S8 read the same power-down current as with VDDD on at every
+corner (6.44 nA at ss_cold). Run S7, one change earlier, found at ss_cold an operating point
+with the three level shifters' outputs at 2.3 V, which turns the circuit on in the
+500 kOhm range and draws 486 uA. The shifters are meant to reset through their MOS
+capacitors as VDDA ramps, which an operating point does not model, and no ramp with VDDD
+absent was run. A defined power-down level on every node is an open item in
+signoff/pending.
+
+The controller's figures are listed in the following table (run S8, source R).
 
 ========================================= ======================================== =========
 Characteristic                            Conditions                               Value
@@ -330,21 +339,21 @@ The average supply current is
 
 with t_ON the wake-up count and the conversion time, so EN is high for 4 us a sample with
 the default counts of the 50 and 5 kOhm ranges and a 1 us conversion, and 9 us in the
-500 kOhm range. The model's figures at tt are listed in the following table (run S6,
+500 kOhm range. The model's figures at tt are listed in the following table (run S8,
 source M, ``python3 -m rastia.model`` on the tt parameter file).
 
 =========== ============== ============= ==============
 Sample rate 50 kOhm range  5 kOhm range  500 kOhm range
 =========== ============== ============= ==============
-10 Hz       21.6 nA        35.2 nA       26.8 nA
-100 Hz      155.3 nA       290.7 nA      206.8 nA
-1 kHz       1.5 uA         2.8 uA        2.0 uA
-10 kHz      14.9 uA        28.4 uA       20.0 uA
-100 kHz     148.5 uA       283.9 uA      200.0 uA
-250 kHz     371.2 uA       709.8 uA      222.2 uA (at 111 kHz)
+10 Hz       22.1 nA        35.6 nA       28.0 nA
+100 Hz      155.7 nA       291.2 nA      214.4 nA
+1 kHz       1.5 uA         2.8 uA        2.1 uA
+10 kHz      14.9 uA        28.4 uA       20.7 uA
+100 kHz     148.5 uA       283.9 uA      207.2 uA
+250 kHz     371.2 uA       709.8 uA      230.2 uA (at 111 kHz)
 =========== ============== ============= ==============
 
-Below about 10 Hz the power-down current sets the average (6.8 nA at tt in the model
+Below about 10 Hz the power-down current sets the average (7.2 nA at tt in the model
 bench). A shorter
 wake-up count lowers the average in proportion, as long as it stays above the wake-up time
 at the coldest corner of use.
@@ -352,8 +361,8 @@ at the coldest corner of use.
 7 Typical curves
 ================
 
-Every curve is generated by ``doc/plot_datasheet.py`` from the folders of run S6
-(``make datasheet RUN=S6``).
+Every curve is generated by ``doc/plot_datasheet.py`` from the folders of run S8
+(``make datasheet RUN=S8``).
 
 .. figure:: datasheet_dc.png
 
@@ -442,17 +451,17 @@ strips with its force and sense gates at its head and the sense wire on the resi
 contact, and the two halves of each level shifter's latch side by side. Every cell passes
 the kit's DRC and LVS in its own configuration and the two rules that ``rastia/rules.py``
 measures (LU.b and the wide-line spacing). The cells' sizes and extracted wiring
-capacitance are listed in the following table (run S6).
+capacitance are listed in the following table (run S8).
 
 ============== ========== =========== =========== ============ =========
 Cell           Instances  Width (um)  Height (um) Area (um2)   Wiring
 ============== ========== =========== =========== ============ =========
-rastia_ccii    1          153.1       382.7       58,607       3.23 pF
+rastia_ccii    1          153.1       382.7       58,607       3.26 pF
 rastia_buf     1          75.5        185.8       14,024       0.67 pF
-rastia_bias    1          49.0        133.3       6,538        0.57 pF
+rastia_bias    1          50.3        157.1       7,906        0.66 pF
 rastia_range   1          137.3       43.7        6,005        0.32 pF
 rastia_ls      3          24.3        15.4        374          0.02 pF
-Total                                             86,297
+Total                                             87,665
 ============== ========== =========== =========== ============ =========
 
 The total counts the three level shifters and no top-level routing, because the top cell is

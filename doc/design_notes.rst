@@ -675,7 +675,8 @@ worse of -FS and +FS, and X impedances at 100 kHz as the worse of the two.
   The fourth is kept, because it needs no new device and leaves the drawn footprint as
   it was. On 30 mismatch samples on the extracted cells, the offset sigma of the range
   read 5.22 mV at tt and 8.18 mV at ss_cold. Before, it read 4.72 mV at tt (run S6) and
-  7.42 mV at ss_cold.
+  7.42 mV at ss_cold. The drawn change read 4.62 mV at tt in run S7, so the edited decks
+  were not exact.
 
 10.15 The step from 500 to 50 kOhm after the repairs
   Run S7, the whole sign-off after 10.13 and 10.14, read 3.001 us for the step from 500
@@ -689,6 +690,18 @@ worse of -FS and +FS, and X impedances at 100 kHz as the worse of the two.
   3. XCATCH at twice its width and XCATS at twice its width: 2.965 us.
 
   XCATCH is now 160u/0.5u in sixteen fingers, in the same band of the drawn conveyor.
-  Run S7 also read 0.619 % for the stretch row ratio_500k_spread (0.499 % in run S6). The
-  row carries the 500 kOhm range's offset, which rose with the sources' W/L (10.14). No
-  attempt on it is recorded yet, and it stands in signoff/pending.
+  Run S7 also read 0.619 % for the stretch row ratio_500k_spread (0.499 % in run S6), while
+  offset_500k read 4.62 mV (4.72 mV in run S6), so the range's offset alone does not
+  explain it. Run S8, with the wider clamp, read 0.544 % and 6.07 mV. Its cause is not
+  traced, no attempt on it is recorded yet, and it stands in signoff/pending.
+
+10.16 Power-down with VDDD absent at ss_cold
+  The model bench's power-down deck at ss_cold read 6.45 nA with VDDD on and 486 uA with
+  VDDD absent in run S7 (6.05 nA in run S6). A copy of the deck with the nodes written
+  found the three level shifters with their outputs at 2.3 V, so the circuit stood on in
+  the 500 kOhm range. With VDDD absent the latch's set state is held only by leakage, and
+  the operating point settles there; the MOS capacitors that reset it act on a VDDA ramp,
+  which the deck does not apply. Run S8, after the catch clamp was widened, read 6.44 nA
+  there with VDDD absent, so the operating point found depends on small changes. The row
+  idd_pd is judged at ff_hot and is met. A defined power-down level for every node stands
+  in signoff/pending.

@@ -194,9 +194,10 @@ cell drawn, and run X2 the crossings with the drawn cells (doc/crossings.rst).
 ========================================
 
 The plan for the 500 kOhm range and auto-ranging was reviewed before it was built. The
-faults found, their fixes and what covers them are listed in the following table. Run S6
-is the whole sign-off of all six configurations after the third range was built, named in
-the README.
+faults found, their fixes and what covers them are listed in the following table. Run
+S8 is the whole sign-off of all six configurations after the third range was built and
+its wake-up, supply rejection at 1 kHz and step out of overload were repaired, named in the
+README.
 
 .. list-table::
    :header-rows: 1
@@ -214,7 +215,9 @@ the README.
      - high
      - Both ranges in one deck (benches/ratio.sp); the row ratio_500k at nominal devices
        at every corner, and the stretch row ratio_500k_spread with 30 samples beside it
-     - ratio bench, run S6: ratio_500k 0.032 % worst (ss_cold) at nominal devices, met; ratio_500k_spread 0.499 % sigma at tt over 30 samples (stretch row)
+     - ratio bench, run S8: ratio_500k 0.072 % worst (ss_cold) at nominal devices, met;
+       ratio_500k_spread 0.544 % sigma at tt over 30 samples, a stretch row missed and
+       listed in signoff/pending (0.499 % in run S6, before the sources' W/L changed)
    * - R10
      - Recovery of a collapsed X when light beyond the 500 kOhm range's class-A current
        is present and the range steps down
@@ -222,29 +225,37 @@ the README.
      - A catch clamp on X while EN is high (XCATCH from Y, XCATS on EN), and rows
        rerange and rerange_500k for every step the controller makes at 1 and 20 pF,
        whose limits are the controller's default re-range counts
-     - rerange bench, run S6: rerange 2.99 us worst (ss_cold, 20 pF, 500 to 50 kOhm) and rerange_500k 6.82 us worst (ff_hot, 20 pF), both met. The clamp conducts about one threshold below
-       VMID, not 0.3 V below (design notes 10.6)
+     - rerange bench, run S8: rerange 2.965 us worst (ss_cold, 20 pF, 500 to 50 kOhm)
+       and rerange_500k 3.56 us worst (ss_cold, 20 pF), both met. The clamp conducts about
+       one threshold below VMID, not 0.3 V below (design notes 10.6), and was widened to
+       160 um after run S7 read 3.001 us (design notes 10.15)
    * - R11
      - Offset of the 500 kOhm range with mirror and sources near gm/I of 12 per volt
      - high
      - Own mirror pair MN4L and MN5L (7u/28u stacks) and sources XPGL, XPAL, XPZL (two
-       30u/10u stacks each) on their own bias line, with MDL switched with them
-     - offset bench, 30 samples a corner, run S6: offset_500k 4.72 mV sigma at tt, met. The row samples at tt only; a `signoff sim` run at ss_cold outside run S6 read 7.42 mV
+       60u/5u devices in series each, W/L 6, design notes 10.14) on their own bias line,
+       with MDL switched with them
+     - offset bench, 30 samples a corner, run S8: offset_500k 6.07 mV sigma at tt, met.
+       The row samples at tt only; edited extracted decks at ss_cold outside the run read
+       8.18 mV (design notes 10.14)
    * - R12
      - A done held for two cycles lands inside the re-range count and ends the burst
        without a sample
      - medium
      - The controller acts on the rising edge of done, and a manual step comes with done
      - logic_bench with done of one to three cycles, codes at each threshold and a done
-       during a count, run S6: 0 failures; the planted fault ready_one_count_early is caught with 17770 failures
+       during a count, run S8: 0 failures; the planted fault ready_one_count_early is
+       caught with 17770 failures
    * - R13
      - A sample between two ranges steps down and back up, because the 50 kOhm range
        reads 7.2 to 13.4 times the 5 kOhm range
      - medium
      - No reversal within a request, at most two steps, and the rule that the ratio of
        the thresholds must exceed 13.4 plus the offset band, stated in the datasheet
-     - logic_bench (reversal cases) and autorange bench at every corner, run S6:
-       autorange 0.0054 %FS worst, met at every corner. With thresholds of 558 and 40 codes, 0.5 uA from 5 kOhm takes one step at ss_cold (row autorange_steps, pending)
+     - logic_bench (reversal cases) and autorange bench at every corner, run S8:
+       autorange 0.0002 %FS worst and autorange_steps 2 in both cases at every corner,
+       met, with thresholds of 640 and 46 codes (design notes 10.9). With 558 and 40 codes
+       run S6 took one step at ss_cold
 
 6 Smaller findings
 ==================
@@ -263,4 +274,10 @@ of wall time on 8 cores, past the 30-minute aim and inside the 120-minute limit.
 circuit's spec stage took 3987 s of it. Its longest benches are the model bench at
 ss_cold, which now fits three ranges, and the auto-ranging co-simulation on the extracted
 cells, which steps at 1 ns for 25 us.
+
+Run S7 (``.ci/run`` in a fresh clone after the repairs of design notes 10.13 and 10.14)
+took 5870 s while ``make crossings`` ran beside it, and failed on the rerange row at
+3.001 us (design notes 10.15). Run S8, after the catch clamp was widened, took 4761 s of
+wall time on 8 cores with nothing else running, 4388 s of it in the whole circuit's spec
+stage.
 

@@ -46,7 +46,7 @@ the landings in `doc/design_review.rst`, and the crossings and limit cases in
 
 ## 2 Results
 
-Every figure below comes from run S6: `.ci/run` in a fresh clone with an empty HOME, which
+Every figure below comes from run S8: `.ci/run` in a fresh clone with an empty HOME, which
 runs `make test`, so `signoff run` on `signoff/rastia.toml` and on the five cell
 configurations (`signoff/rastia_ccii.toml`, `rastia_bias.toml`, `rastia_range.toml`,
 `rastia_buf.toml` and `rastia_ls.toml`), whole, on the circuits, layouts and controller as
@@ -64,17 +64,17 @@ netlist behind it and the status as `signoff run` prints it.
 | zin               | <= 100 Ohm       | 59.3 Ohm         | ss_cold, 50 kOhm range       | five extracted cells | met  |
 | bw_50k            | >= 1 MHz         | 3.24 MHz         | ss_cold                      | five extracted cells | met  |
 | inl               | <= 0.5 %FS       | 0.051 %FS        | ff_hot, 5 kOhm range         | five extracted cells | met  |
-| wakeup            | <= 3 us          | 0.975 us         | ss_cold, I_IN = 10 uA        | five extracted cells | met  |
+| wakeup            | <= 3 us          | 0.967 us         | ss_cold, I_IN = 10 uA        | five extracted cells | met  |
 | idd_active        | <= 800 uA        | 710 uA           | tt, 5 kOhm range             | five extracted cells | met  |
-| idd_pd            | <= 100 nA        | 14.5 nA          | ff_hot                       | five extracted cells | met  |
-| offset_sigma      | <= 10 mV         | 8.48 mV          | ss_cold (5.55 mV at tt)      | five extracted cells | met  |
+| idd_pd            | <= 100 nA        | 15.1 nA          | ff_hot                       | five extracted cells | met  |
+| offset_sigma      | <= 10 mV         | 7.81 mV          | ss_cold (4.91 mV at tt)      | five extracted cells | met  |
 | transfer_tt       | <= 3 %FS         | 0.80 %FS         | tt, 5 kOhm range             | five extracted cells | met  |
 | rt_50k            | 31 to 76 kOhm    | 32.8 to 72.6     | ff_hot to ss_cold            | five extracted cells | met  |
 | rt_5k             | 4.3 to 5.8 kOhm  | 4.54 to 5.43     | ff_hot to ss_cold            | five extracted cells | met  |
-| pm_conveyor       | >= 45 deg        | 64.5 deg         | ff_hot, 20 pF, 50 kOhm       | five extracted cells | met  |
+| pm_conveyor       | >= 45 deg        | 64.4 deg         | ff_hot, 20 pF, 50 kOhm       | five extracted cells | met  |
 | pm_buffer         | >= 45 deg        | 53.6 deg         | ff_hot                       | five extracted cells | met  |
 | startup           | <= 10 us         | 1.07 us          | ss_cold, 50 kOhm range       | five extracted cells | met  |
-| model_bw          | <= 10 %          | 4.81 %           | tt                           | model              | met    |
+| model_bw          | <= 10 %          | 4.68 %           | tt                           | model              | met    |
 | logic_bench       | 0 failures       | 0                | random and edge cases, seed 7 | RTL               | met    |
 | logic_reset       | 0 unknowns       | 0                | reset with unknown inputs    | RTL                | met    |
 | logic_route       | 0 violations     | 0                | stock OpenROAD flow          | routed             | met    |
@@ -83,40 +83,39 @@ netlist behind it and the status as `signoff run` prints it.
 | noise             | <= 8 pA/rtHz     | 3.52 pA/rtHz     | ff_hot, a .noise estimate    | five extracted cells | met (stretch) |
 | bw_5k             | >= 5 MHz         | 13.9 MHz         | ss_cold                      | five extracted cells | met (stretch) |
 | burst (own row)   | <= 1 %FS         | 0.0004 %FS       | ff_hot, 50 kOhm range        | five extracted cells | met  |
-| psrr_1k (own row) | <= -40 dB        | -20.6 dB         | ss_cold, 500 kOhm range (-46.3 dB in 50 kOhm) | five extracted cells | missed, pending |
-| psrr_100k (own row) | <= -40 dB      | -16.0 dB         | ss_cold, 500 kOhm range (-41.0 dB in 50 kOhm) | five extracted cells | missed, pending |
+| psrr_1k (own row) | <= -40 dB        | -41.7 dB         | ss_cold, 500 kOhm range (-46.3 dB in 50 kOhm) | five extracted cells | met |
+| psrr_100k (own row) | <= -40 dB      | -22.4 dB         | ss_cold, 500 kOhm range (-41.2 dB in 50 kOhm) | five extracted cells | missed, pending |
 | psrr_1m (own row) | <= -20 dB        | +1.3 dB          | ff_hot, 500 kOhm range (-24.1 dB in 50 kOhm) | five extracted cells | missed, pending |
-| zin_500k (own row) | <= 1000 Ohm     | 1095 Ohm         | ff_hot (1005 Ohm at tt)      | five extracted cells | missed, pending |
+| zin_500k (own row) | <= 1000 Ohm     | 1082 Ohm         | ff_hot (1005 Ohm at tt)      | five extracted cells | missed, pending |
 | bw_500k (own row) | >= 0.15 MHz      | 0.302 MHz        | ss_cold                      | five extracted cells | met  |
-| inl_500k (own row) | <= 0.5 %FS      | 0.038 %FS        | ff_hot                       | five extracted cells | met  |
+| inl_500k (own row) | <= 0.5 %FS      | 0.039 %FS        | ff_hot                       | five extracted cells | met  |
 | rt_500k (own row) | 310 to 760 kOhm  | 328 to 727       | ff_hot to ss_cold            | five extracted cells | met  |
-| ratio_500k (own row) | <= 0.5 %      | 0.032 %          | ss_cold, nominal devices     | five extracted cells | met |
-| ratio_500k_spread (own row) | <= 0.5 % sigma | 0.499 %   | tt, 30 samples               | five extracted cells | met (stretch) |
-| offset_500k (own row) | <= 10 mV     | 4.72 mV          | tt, 30 samples               | five extracted cells | met  |
-| pm_500k (own row) | >= 45 deg        | 51.9 deg         | ff_hot, 20 pF                | five extracted cells | met  |
-| wake_500k (own row) | <= 8 us        | 10.2 us          | ss_cold, +1 uA (7.1 us at tt) | five extracted cells | missed, pending |
-| rerange (own row) | <= 3 us          | 2.99 us          | ss_cold, 20 pF, 500 to 50 kOhm | five extracted cells | met |
-| rerange_500k (own row) | <= 8 us     | 6.82 us          | ff_hot, 20 pF                | five extracted cells | met  |
-| autorange (own row) | <= 1 %FS       | 0.0054 %FS       | tt, 0.5 uA from 5 kOhm       | five extracted cells | met  |
-| autorange_steps (own row) | >= 2     | 1                | ss_cold, 0.5 uA from 5 kOhm  | five extracted cells | missed, pending |
-| noise_500k (own row) | <= 1.5 pA/rtHz | 0.996 pA/rtHz   | ff_hot, a .noise estimate    | five extracted cells | met (stretch) |
+| ratio_500k (own row) | <= 0.5 %      | 0.072 %          | ss_cold, nominal devices     | five extracted cells | met |
+| ratio_500k_spread (own row) | <= 0.5 % sigma | 0.544 %   | tt, 30 samples               | five extracted cells | missed (stretch), pending |
+| offset_500k (own row) | <= 10 mV     | 6.07 mV          | tt, 30 samples               | five extracted cells | met  |
+| pm_500k (own row) | >= 45 deg        | 52.9 deg         | ff_hot, 20 pF                | five extracted cells | met  |
+| wake_500k (own row) | <= 8 us        | 7.23 us          | ss_cold, +1 uA (4.52 us at tt) | five extracted cells | met |
+| rerange (own row) | <= 3 us          | 2.965 us         | ss_cold, 20 pF, 500 to 50 kOhm | five extracted cells | met |
+| rerange_500k (own row) | <= 8 us     | 3.56 us          | ss_cold, 20 pF               | five extracted cells | met  |
+| autorange (own row) | <= 1 %FS       | 0.0002 %FS       | every corner, both cases     | five extracted cells | met  |
+| autorange_steps (own row) | >= 2     | 2                | every corner, both cases     | five extracted cells | met  |
+| noise_500k (own row) | <= 1.5 pA/rtHz | 1.18 pA/rtHz   | ff_hot, a .noise estimate    | five extracted cells | met (stretch) |
 | ccii_zin          | <= 100 Ohm       | 59.3 Ohm         | ss_cold, conveyor alone      | extracted cell     | met    |
-| bias_settle       | <= 1.0 us        | 0.69 us          | ss_cold, 50 kOhm range       | extracted cell     | met    |
+| bias_settle       | <= 1.0 us        | 0.55 us          | ss_cold, 5 kOhm range        | extracted cell     | met    |
 | range_bw          | >= 2.0 MHz       | 4.46 MHz         | ss_cold                      | extracted cell     | met    |
 | buf_pm            | >= 45 deg        | 53.5 deg         | ff_hot                       | extracted cell     | met    |
-| ls_delay          | <= 20 ns         | 6.19 ns          | ss_cold                      | extracted cell     | met    |
+| ls_delay          | <= 20 ns         | 6.18 ns          | ss_cold                      | extracted cell     | met    |
 
 Beside model_bw the model bench prints the 500 kOhm range's bandwidth against the
 transistors. The model reads 0.546, 0.403 and 1.029 MHz at tt, ss_cold and ff_hot against
-0.494, 0.302 and 0.961 MHz, errors of 14.9, 33.2 and 9.4 %, which no row bounds. The
+0.493, 0.302 and 0.961 MHz, errors of 15.0, 33.4 and 9.6 %, which no row bounds. The
 power-down current is mostly conductance that the simulator adds, its minimum conductance
 (gmin) across the extracted cells' junctions and the 1 pS from every node to ground
 (rshunt) that the whole circuit's configuration sets, and it is judged as simulated.
 
-`signoff/pending` holds the rows missed in run S6, each with its figure and reason, and
-the parts not built or not run yet (the drawn top cell and its configuration, and the
-later stages of the crossings with the third range). Five planted faults are judged, and each was caught in run S6. The
-following table lists them.
+`signoff/pending` holds the rows missed in run S8, each with its figure and reason, and
+the parts not built yet (the drawn top cell and its configuration). Five planted faults
+are judged, and each was caught in run S8. The following table lists them.
 
 | Fault                   | Slip                                                        | Caught by                    |
 |-------------------------|-------------------------------------------------------------|------------------------------|
@@ -127,14 +126,14 @@ following table lists them.
 | kelvin_sense_drawn_at_z | the 50 kOhm sense gate drawn onto Z instead of the resistor's head | LVS, Z and the 50 kOhm head unmatched |
 
 The corners were crossed outside sign-off in run X4 (`make crossings`, recorded in
-`doc/crossings.rst`) on the circuits, layouts and benches of run S7: slow and cold at
-3.6 V, fast and hot at 3.0 V, and each process with the other end's resistors and
-capacitors, with the rows of all three ranges, the range steps with EN held, every drawn
-cell's own row and the limit cases of overload recovery and a change of RANGE with EN
-high. Every row of the 50 and 5 kOhm ranges and every drawn cell's row was met at every
-crossing, except transfer_tt, which compares against nominal resistors and is not read
-there. The third range missed zin_500k, psrr_100k and psrr_1m there as at the locked
-corners.
+`doc/crossings.rst`) on the circuits, layouts and benches of run S7, before the catch clamp
+was widened (design notes 10.15): slow and cold at 3.6 V, fast and hot at 3.0 V, and each
+process with the other end's resistors and capacitors, with the rows of all three ranges,
+the range steps with EN held, every drawn cell's own row and the limit cases of overload
+recovery and a change of RANGE with EN high. Every row of the 50 and 5 kOhm ranges and
+every drawn cell's row was met at every crossing, except transfer_tt, which compares
+against nominal resistors and is not read there. The third range missed zin_500k, psrr_100k
+and psrr_1m there as at the locked corners.
 
 ## 3 Drawn cells
 
@@ -151,17 +150,17 @@ latch halves of the level shifter side by side. Each cell has its own configurat
 netlist replaces the schematic in every row of the whole circuit. `rastia/rules.py`
 measures two of the kit's rules on every GDS as well, LU.b and the wide-line spacing of
 Metal1 to Metal5 and TopMetal2 (`make rules`). The cells are listed in the following table
-(run S6).
+(run S8).
 
 | Cell           | Script                   | Size (um)       | Area (um2) | Wiring   | Row         |
 |----------------|--------------------------|-----------------|------------|----------|-------------|
-| rastia_ccii    | `layout/rastia_ccii.py`  | 153.1 x 382.7   | 58,607     | 3.23 pF  | ccii_zin    |
+| rastia_ccii    | `layout/rastia_ccii.py`  | 153.1 x 382.7   | 58,607     | 3.26 pF  | ccii_zin    |
 | rastia_buf     | `layout/rastia_buf.py`   | 75.5 x 185.8    | 14,024     | 0.67 pF  | buf_pm      |
-| rastia_bias    | `layout/rastia_bias.py`  | 49.0 x 133.3    | 6,538      | 0.57 pF  | bias_settle |
+| rastia_bias    | `layout/rastia_bias.py`  | 50.3 x 157.1    | 7,906      | 0.66 pF  | bias_settle |
 | rastia_range   | `layout/rastia_range.py` | 137.3 x 43.7    | 6,005      | 0.32 pF  | range_bw    |
 | rastia_ls      | `layout/rastia_ls.py`    | 24.3 x 15.4     | 374        | 0.02 pF  | ls_delay    |
 
-The circuit uses three level shifters, so the cells take 86,297 um2 before the top cell's
+The circuit uses three level shifters, so the cells take 87,665 um2 before the top cell's
 routing, which is not drawn yet and is estimated in `rastia_core`.
 
 ![The five drawn cells at one scale, generated from their GDS by layout/plot.py](doc/rastia_layout.png)
@@ -215,14 +214,14 @@ listed in the following table.
 | `make plot`            | writes `doc/rastia_layout.png`, the five cells at one scale, from their GDS    |
 | `make logic`           | runs the controller's burst testbench and reset test with Icarus into `build/logic`, and ends non-zero unless both report zero |
 | `make flow`            | places and routes the controller with the stock OpenROAD flow in `build/flow`, and prints its violations and derated slacks |
-| `make datasheet RUN=S6`| writes the datasheet's curves into `doc/` from the last whole sign-off run in `build/signoff/rastia`, naming it S6 |
+| `make datasheet RUN=S8`| writes the datasheet's curves into `doc/` from the last whole sign-off run in `build/signoff/rastia`, naming it S8 |
 | `make crossings`       | runs the benches and each drawn cell's row at the crossed corners, and the limit cases, into `build/crossings` |
 | `make test`            | runs the unit tests, draws every cell, measures their rules, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
 `.ci/run` installs the Python packages (numpy, scipy, pytest, klayout, matplotlib) and the
-Debian packages (make, patch) that these use, and calls `make test`. Run S6 took 4449 s of wall
-time on 8 cores, past the 30-minute aim, most of it in the whole circuit's spec stage
-(3987 s).
+Debian packages (make, patch) that these use, and calls `make test`. Run S8 took 4761 s of
+wall time on 8 cores, past the 30-minute aim and inside the 120-minute limit, most of it in
+the whole circuit's spec stage (4388 s).
 
 The sign-off tool `signoff` judges every row of the specification at the corners in
 `signoff/rastia.limits.toml` and in the five `signoff/CELL.limits.toml` of the drawn cells,
