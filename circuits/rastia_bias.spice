@@ -50,7 +50,7 @@ XMxoff      VBPX    RNG1B   VDDA    VDDA  sg13_hv_pmos w=2u    l=0.4u  ng=1   $ 
 * A diode of the conveyor's 500 kOhm source density, fed from the VBN line.
 * Its 10 uA pulls VBPL, about 5 pF with the sources' gates, from VDDA to its
 * level within the wake-up; at 2 uA that took 3 us at ss_cold.
-XMpl        VBPL    VBPL    VDDA    VDDA  sg13_hv_pmos w=100u  l=5u    ng=10  $ W/L 20 at 10 uA, so the W/L-6 sources carry 3 uA
+XMpl        VBPL    VBPL    VDDA    VDDA  sg13_hv_pmos w=135u  l=5u    ng=10  $ W/L 27 at 10 uA, so the W/L-8.1 sources carry 3 uA
 XMplc       VBPL    VBNC    npl     VSS   sg13_hv_nmos w=20u   l=1u    ng=2   $ cascode, five VBNC units' width for 10 uA
 XMplsw      npl     RNG1    npls    VSS   sg13_hv_nmos w=10u   l=0.45u ng=1   $ 500 kOhm range only, a few mV at 10 uA
 XMpls       npls    VBN     VSS     VSS   sg13_hv_nmos w=16u   l=2u    ng=2   $ 10 uA, two VBN units

@@ -50,13 +50,14 @@ XBCL     B      B      VDDA   VDDA   sg13_hv_pmos w=4u   l=1u          $ a sixti
 * ---------------------------------------------------------------- 500 kOhm class-A sources
 * In the 500 kOhm range VBPX turns XPG, XPA and XPZ off and these carry
 * about 3 uA. At 2 uA MA1's gm left X above 1 kOhm at 100 kHz. A stack has a
-* W/L of 6, so it stays out of triode with the 0.29 V that A leaves it at
-* ss_cold; at a W/L of 1.5 its current followed VDDA. XPAL against XPZL set
+* W/L of 8.1, so it stays out of triode with the 0.29 V that A leaves it at
+* ss_cold; at a W/L of 1.5 its current followed VDDA, and at 6 the supply
+* rejection at 1 kHz kept under 2 dB of margin there. XPAL against XPZL set
 * much of the range's offset, so they are large.
-XPGL     G      VBPL   PGL    VDDA   sg13_hv_pmos w=60u  l=5u  ng=6    $ replica branch at the same density
-XPGL2    PGL    VBPL   VDDA   VDDA   sg13_hv_pmos w=60u  l=5u  ng=6
-XPAL     A      VBPL   PAL    VDDA   sg13_hv_pmos w=60u  l=5u  ng=6    $ 600 um2 with XPAL2, matched to XPZL
-XPAL2    PAL    VBPL   VDDA   VDDA   sg13_hv_pmos w=60u  l=5u  ng=6
+XPGL     G      VBPL   PGL    VDDA   sg13_hv_pmos w=81u  l=5u  ng=6    $ replica branch at the same density
+XPGL2    PGL    VBPL   VDDA   VDDA   sg13_hv_pmos w=81u  l=5u  ng=6
+XPAL     A      VBPL   PAL    VDDA   sg13_hv_pmos w=81u  l=5u  ng=6    $ 810 um2 with XPAL2, matched to XPZL
+XPAL2    PAL    VBPL   VDDA   VDDA   sg13_hv_pmos w=81u  l=5u  ng=6
 
 * ---------------------------------------------------------------- compensation
 * Miller capacitor across MA2 with a series zero resistor. The zero near
@@ -80,9 +81,17 @@ XSWZL    AC2    RNG1   AC     VDDA   sg13_hv_pmos w=10u  l=0.5u        $ shorts 
 * MA1H carries X and the copy would add ripple, so it is grounded there.
 XRZ1R    NR     NR1    VSS           rppd w=1u l=23u                   $ copy of RZ1
 XRZ2R    NR1    NR2    VSS           rppd w=1u l=11u b=3               $ copy of RZ2
-XCR      NR     B                    cap_cmim w=41u l=41u              $ 2.5 pF, a little under XCC, set for the least ripple
+XCR      NR     B                    cap_cmim w=40u l=40u              $ 2.4 pF, least ripple at 100 kHz in the 50 kOhm range at every corner
 XSWR     NR2    RNGB   NZ     VSS    sg13_hv_nmos w=4u   l=0.45u       $ low range only, NZ sits near 0.4 V
 XOFFR    NR2    RNG    VSS    VSS    sg13_hv_nmos w=1u   l=0.45u       $ keeps B's load in the high range
+
+* The 500 kOhm range balances with a copy about 0.1 pF larger than the
+* 50 kOhm range does, and either one read 5 dB worse at 100 kHz with the
+* other's copy. XCRL adds that much in the 500 kOhm range and is grounded
+* in the others.
+XCRL     NRL    B                    cap_cmim w=10u l=10u              $ 0.15 pF, best of 8 to 10 um in the 500 kOhm range
+XSWRL    NRL    RNG1   NR     VSS    sg13_hv_nmos w=2u   l=0.45u       $ 500 kOhm range only
+XOFFRL   NRL    RNG1B  VSS    VSS    sg13_hv_nmos w=1u   l=0.45u       $ holds the plate in the other ranges
 
 * The copy leaves a remainder at 1 MHz, where the X side still takes more
 * ripple than the Z side. XCV returns that much into NZ.
@@ -144,8 +153,8 @@ XMSM     SS     SS     VSS    VSS    sg13_hv_nmos w=40u  l=1u  ng=4    $ wide, V
 * VDDA. The cascode's gate is on Y and its Vsg is close to M1's Vgs, so PZ
 * rests near A and XPZ follows VDDA as XPA does.
 XPZ      PZ     VBPX   VDDA   VDDA   sg13_hv_pmos w=180u l=4u  ng=18   $ matches XPA
-XPZL     PZ     VBPL   PZL    VDDA   sg13_hv_pmos w=60u  l=5u  ng=6    $ matches XPAL
-XPZL2    PZL    VBPL   VDDA   VDDA   sg13_hv_pmos w=60u  l=5u  ng=6
+XPZL     PZ     VBPL   PZL    VDDA   sg13_hv_pmos w=81u  l=5u  ng=6    $ matches XPAL
+XPZL2    PZL    VBPL   VDDA   VDDA   sg13_hv_pmos w=81u  l=5u  ng=6
 XPZC     Z      Y      PZ     VDDA   sg13_hv_pmos w=20u  l=1u  ng=2    $ cascode, its Vsg puts PZ near A
 
 * ---------------------------------------------------------------- power-down

@@ -705,3 +705,63 @@ worse of -FS and +FS, and X impedances at 100 kHz as the worse of the two.
   there with VDDD absent, so the operating point found depends on small changes. The row
   idd_pd is judged at ff_hot and is met. A defined power-down level for every node stands
   in signoff/pending.
+
+11 Supply rejection under mismatch, offset and power-down levels
+================================================================
+
+The rows psrr_1k_mc and psrr_100k_mc judge the supply rejection on ten fixed-seed mismatch
+samples at ss_cold in every range. Each design step below was first run as an edited copy
+of the extracted psrr decks at the three corners, then drawn and run with `signoff sim` on
+the five extracted cells (run P1). Figures are in dB at 1 kHz, 100 kHz and 1 MHz.
+
+11.1 100 kHz in the 50 kOhm range at ss_cold
+  Run S8 read -41.2 dB at 100 kHz at ss_cold, and ten mismatch samples read -41.6 to
+  -41.0 dB, so the 2 dB margin was not there. The 1 kHz response of each node showed two
+  parts. Below 10 kHz Z moved 4.9 mV/V in phase with VDDA. XPA, with 0.27 V across it,
+  has 0.35 uS of output conductance at ss_cold, and XPZ has 0.41 uS, but PZ follows VDDA by
+  0.30 V/V through the body effect of XPZC while A stays put, so the two currents follow
+  VDDA by 345 and 285 nA/V. Near 100 kHz a quadrature part of 10.9 mV/V came from the copy
+  of the Miller branch (9.2), which no longer matched XCC at ss_cold. A copy of 40 um a
+  side read -46.1 dB at 100 kHz at ss_cold and -53.8 dB at tt, where 41 um read -41.2 and
+  -44.7. It cost the 500 kOhm range 3 dB at 100 kHz (-19.3 against -22.4), because that
+  range balanced at 41 um. XCRL, a 10 um capacitor switched onto NR only in the 500 kOhm
+  range, restores it (8 and 9 um read -22.0 and -22.5 at ss_cold). Moving XPZC's body onto
+  PZ, the other cure of the in-phase part, read -40.7 dB at 1 kHz at ss_cold, because the
+  body effect had been cancelling part of XPA's share.
+
+11.2 1 kHz in the 500 kOhm range at ss_cold
+  The range read -41.7 dB at ss_cold in run S8. Its sources work with 0.29 V across them
+  (10.14). A narrower XPZC (7 um) read -42.2 dB there but moved XPZ nearer triode in the 50
+  kOhm range, which costs offset. Stacks at W/L 8.1 (81u/5u in six fingers each) with the
+  VBPL diode at W/L 27 (135u/5u) keep the 3 uA and lower the sources' saturation voltage.
+  They read -42.5 dB at ss_cold, with the zin, loop and wake figures of the range
+  unchanged in the edited decks (1081 Ohm at ff_hot, 63.0 deg at ss_cold with 1 pF). The
+  conveyor grew by 7 um in height, and so did the bias cell.
+
+  Run P1, with 11.1 and 11.2 drawn, read:
+
+  ========== ======================== ======================== ========================
+  Range      tt                       ss_cold                  ff_hot
+  ========== ======================== ======================== ========================
+  50 kOhm    -70.1, -53.6, -26.1      -46.3, -46.3, -34.3      -68.8, -53.8, -26.0
+  5 kOhm     -50.4, -45.5, -26.2      -51.2, -44.1, -24.6      -49.8, -46.7, -28.0
+  500 kOhm   -61.3, -56.1, -10.0      -42.5, -22.9, -1.9       -72.7, -34.0, +1.1
+  ========== ======================== ======================== ========================
+
+  On ten mismatch samples at ss_cold the worst sample read -45.4 and -45.5 dB at 1 kHz and
+  100 kHz in the 50 kOhm range, -48.7 and -43.8 dB in the 5 kOhm range, and -42.2 dB at
+  1 kHz in the 500 kOhm range. The 500 kOhm range's 100 kHz and 1 MHz figures stay as in
+  10.5, and psrr_100k_mc misses there for the same cause.
+
+11.3 Offset margin
+  offset_sigma read 7.81 mV at ss_cold in run S8, and 8.13 mV with seed 7 on the circuit
+  before it. The share of XPZC's threshold mismatch, which XPZ near triode turns into a
+  current, was tested on ten samples at ss_cold with XPZC at four times its area (40u/2u).
+  Every sample moved by about -0.4 mV and the spread did not change (6.32 mV sigma over
+  the ten samples before and after), so XPZC is not the main term of the spread, and the
+  change was not kept.
+
+11.4 Capacitor strap
+  XCR at 40 um left a 0.07 um gap between the TopMetal1 strap of its top plate and the
+  PCell's plate, whose inset grows at some sizes, so LVS found NR open and DRC a notch.
+  The strap now reaches 1.6 um over the plate in every cell.

@@ -182,7 +182,8 @@ def draw_capacitor(unit, x, y):
     place(unit.kind, {"w": um(unit.w), "l": um(unit.l)}, x + 0.6, y + 0.6)
     plate = y
     top_plate, bottom_plate = unit.nets
-    rect("TopMetal1", x + 4.0, plate - 3.4, x + 6.0, plate + 1.0)
+    # reaches 1.6 um up, past the PCell's plate inset, which grows to 0.5 um at some sizes
+    rect("TopMetal1", x + 4.0, plate - 3.4, x + 6.0, plate + 1.6)
     rect("TopVia1", x + 4.79, plate - 2.81, x + 5.21, plate - 2.39)
     rect("Metal5", x + 4.4, plate - 3.2, x + 5.6, plate - 2.0)
     return {bottom_plate: (x + 1.0, plate + 0.3), top_plate: (x + 5.0, plate - 2.6)}

@@ -40,7 +40,7 @@ XMrng       pmosHV  4     0.4   1   VBPH     SEL5B   VBP
 XMrngoff    pmosHV  2     0.4   1   VBPH     SEL5    VDDA
 XMx         pmosHV  40    0.4   4   VBPX     RNG1    VBP
 XMxoff      pmosHV  2     0.4   1   VBPX     RNG1B   VDDA
-XMpl        pmosHV  100   5     10  VBPL     VBPL    VDDA
+XMpl        pmosHV  135   5     10  VBPL     VBPL    VDDA
 XMplc       nmosHV  20    1     2   VBPL     VBNC    npl
 XMplsw      nmosHV  10    0.45  1   npl      RNG1    npls
 XMpls       nmosHV  16    2     2   npls     VBN     VSS

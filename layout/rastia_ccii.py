@@ -29,10 +29,10 @@ XPG     pmosHV   180    4     18   G      VBPX   VDDA
 XPA     pmosHV   180    4     18   A      VBPX   VDDA
 XPB     pmosHV   40     2     4    B      VBP    VDDA
 XBCL    pmosHV   4      1     1    B      B      VDDA
-XPGL    pmosHV   60     5     6    G      VBPL   PGL
-XPGL2   pmosHV   60     5     6    PGL    VBPL   VDDA
-XPAL    pmosHV   60     5     6    A      VBPL   PAL
-XPAL2   pmosHV   60     5     6    PAL    VBPL   VDDA
+XPGL    pmosHV   81     5     6    G      VBPL   PGL
+XPGL2   pmosHV   81     5     6    PGL    VBPL   VDDA
+XPAL    pmosHV   81     5     6    A      VBPL   PAL
+XPAL2   pmosHV   81     5     6    PAL    VBPL   VDDA
 XSWZ    pmosHV   10     0.5   1    AC     RNGB   AC1
 XSWZL   pmosHV   10     0.5   1    AC2    RNG1   AC
 XMD     nmosHV   30     2     3    M      M      SD
@@ -65,8 +65,8 @@ XPSH    pmosHV   160    2     16   VCN    VBPH   VDDA
 XMSC    nmosHV   24     0.5   3    VCN    VCN    SS
 XMSM    nmosHV   40     1     4    SS     SS     VSS
 XPZ     pmosHV   180    4     18   PZ     VBPX   VDDA
-XPZL    pmosHV   60     5     6    PZ     VBPL   PZL
-XPZL2   pmosHV   60     5     6    PZL    VBPL   VDDA
+XPZL    pmosHV   81     5     6    PZ     VBPL   PZL
+XPZL2   pmosHV   81     5     6    PZL    VBPL   VDDA
 XPZC    pmosHV   20     1     2    Z      Y      PZ
 XCLN    nmosHV   4      0.5   1    X      ENB    Y
 XCLP    pmosHV   8      0.5   1    X      EN     Y
@@ -83,6 +83,8 @@ XOFFDH  pmosHV   1      1     1    DH     RNG    VDDA
 XSWR    nmosHV   4      0.45  1    NR2    RNGB   NZ
 XOFFR   nmosHV   1      0.45  1    NR2    RNG    VSS
 XSWV    nmosHV   4      0.45  1    NZV    RNG1B  NZ
+XSWRL   nmosHV   2      0.45  1    NRL    RNG1   NR
+XOFFRL  nmosHV   1      0.45  1    NRL    RNG1B  VSS
 XCATCH  nmosHV   160    0.5   16   CD     Y      X
 XCATS   pmosHV   20     0.5   2    CD     ENB    VDDA
 """
@@ -97,7 +99,8 @@ XRZ3    rhigh    1      25    0    AC     AC2
 XCC     cmim     42     42    0    AC2    B
 XRZ1R   rppd     1      23    0    NR     NR1
 XRZ2R   rppd     1      11    3    NR1    NR2
-XCR     cmim     41     41    0    NR     B
+XCR     cmim     40     40    0    NR     B
+XCRL    cmim     10     10    0    NRL    B
 XCV     cmim     11.6   11.6  0    NZV    VDDA
 """
 
@@ -252,8 +255,8 @@ def high_range():
 def compensation():
     # the copy of the branch sits beside the branch it matches
     BANDS["switches"] += pattern("XSWZ XSWZL", 1)
-    BANDS["cascode"] += pattern("XSWR XOFFR XSWV", 1)
-    BANDS["passives"] += [Passive(name) for name in "XRZ1 XRZ2 XRZ2R XRZ1R XRZ3 XCC XCR XCV".split()]
+    BANDS["cascode"] += pattern("XSWR XOFFR XSWV XSWRL XOFFRL", 1)
+    BANDS["passives"] += [Passive(name) for name in "XRZ1 XRZ2 XRZ2R XRZ1R XRZ3 XCC XCR XCRL XCV".split()]
 
 
 def power_down():
