@@ -84,4 +84,18 @@ XMoffpc     VBPC    EN      VDDA    VDDA  sg13_hv_pmos w=2u    l=0.4u  ng=1   $ 
 XMoffsns    sense   ENB     VSS     VSS   sg13_hv_nmos w=1u    l=0.45u ng=1   $ arms the VBP boost
 XMoffnsns   nsense  EN      VDDA    VDDA  sg13_hv_pmos w=1u    l=0.4u  ng=1   $ arms the VBN boost
 
+* The cascode and branch nodes below see only off devices with EN low, and
+* are held at the rail that their branch starts from.
+XMoffref    nref    ENB     VSS     VSS   sg13_hv_nmos w=1u    l=1u    ng=1   $ reference cascode source
+XMoffsink   nsink   ENB     VSS     VSS   sg13_hv_nmos w=1u    l=1u    ng=1   $ sink cascode source
+XMoffpref   pref    EN      VDDA    VDDA  sg13_hv_pmos w=1u    l=1u    ng=1   $ PMOS cascode source
+XMoffpl     npl     ENB     VSS     VSS   sg13_hv_nmos w=1u    l=1u    ng=1   $ XMplsw is open outside the 500 kOhm range
+XMoffpls    npls    ENB     VSS     VSS   sg13_hv_nmos w=1u    l=1u    ng=1   $ 500 kOhm level's source node
+
+* The decoder's stack nodes float where both of their devices are off, nd5 in
+* the 500 kOhm range and nd50 in the 5 kOhm range. The holds draw no current,
+* since the stack's other device is off too.
+XMd5hold    nd5     RNG1B   VDDA    VDDA  sg13_hv_pmos w=1u    l=1u    ng=1   $ nd5 at VDDA while XMd5n2 is off
+XMd50hold   nd50    RNG     VSS     VSS   sg13_hv_nmos w=1u    l=1u    ng=1   $ nd50 at VSS while XMd50p1 is off
+
 .ends rastia_bias

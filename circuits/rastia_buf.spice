@@ -68,5 +68,6 @@ XMFRD    FR     ENB    VSS    VSS    sg13_hv_nmos w=1u   l=2u          $ matches
 XMBLU    BL     EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=2u          $ small, only holds the node
 XMBRU    BR     EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=2u          $ matches XMBLU
 XMPOU    PO     EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=2u          $ small, only holds the node
+XMNOD    NO     ENB    VSS    VSS    sg13_hv_nmos w=1u   l=2u          $ source of XMON, between two off devices
 
 .ends rastia_buf

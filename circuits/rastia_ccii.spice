@@ -172,4 +172,30 @@ XOFFD    DH     EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=1u          $ gate of
 XCATCH   CD     Y      X      VSS    sg13_hv_nmos w=160u l=0.5u ng=16  $ wide and short, so it catches X as high as it can from Y; 160 um for the 500 to 50 kOhm step
 XCATS    CD     ENB    VDDA   VDDA   sg13_hv_pmos w=20u  l=0.5u ng=2   $ on only while EN is high
 
+* ---------------------------------------------------------------- power-down levels
+* These hold the nodes that would otherwise see only off devices with EN low.
+* The PMOS source nodes rest at VDDA, where they start at enable. PZ rests at
+* Y, since at VDDA it would turn XPZC on, and CD at Y, so that XCATCH has no
+* drain voltage to leak through. The mirror and stack nodes rest at VSS.
+XOFFPGL  PGL    EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=1u          $ class-A stack node
+XOFFPAL  PAL    EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=1u          $ class-A stack node
+XOFFPZL  PZL    EN     VDDA   VDDA   sg13_hv_pmos w=1u   l=1u          $ class-A stack node
+XOFFPZ   PZ     ENB    Y      VSS    sg13_hv_nmos w=1u   l=2u          $ pA at 1.7 V in operation
+XOFFNX   NX     ENB    VSS    VSS    sg13_hv_nmos w=1u   l=2u          $ matches XOFFNZ, pA at 0.4 V
+XOFFNZ   NZ     ENB    VSS    VSS    sg13_hv_nmos w=1u   l=2u          $ also holds NR through XSWR
+XOFFXL1  NXL1   ENB    VSS    VSS    sg13_hv_nmos w=1u   l=2u          $ stack node, matches XOFFZL1
+XOFFXL2  NXL2   ENB    VSS    VSS    sg13_hv_nmos w=1u   l=2u          $ stack node, matches XOFFZL2
+XOFFZL1  NZL1   ENB    VSS    VSS    sg13_hv_nmos w=1u   l=2u          $ stack node
+XOFFZL2  NZL2   ENB    VSS    VSS    sg13_hv_nmos w=1u   l=2u          $ stack node
+XOFFSD   SD     ENB    VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ floats with XSWD off in the 500 kOhm range
+XOFFSDL  SDL    ENB    VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ floats with XSWDL off in the other ranges
+XOFFSS   SS     ENB    VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ the diode alone lets it creep down
+XOFFCD   CD     ENB    Y      VSS    sg13_hv_nmos w=1u   l=1u          $ XCATS lifts it to VDDA within ns at enable
+
+* XSWH and XSWHZ are open outside the 5 kOhm range, in operation too, and
+* XSWV is open in the 500 kOhm range. Their far nodes are held there instead.
+XOFFSH   SH     RNG    VDDA   VDDA   sg13_hv_pmos w=1u   l=1u          $ source of XMPH
+XOFFSHZ  SHZ    RNG    VDDA   VDDA   sg13_hv_pmos w=1u   l=1u          $ source of XMPZH
+XOFFNZV  NZV    RNG1   VSS    VSS    sg13_hv_nmos w=1u   l=1u          $ XCV then only decouples VDDA
+
 .ends rastia_ccii

@@ -64,6 +64,13 @@ XMoffp      pmosHV  2     0.4   1   VBP      EN      VDDA
 XMoffpc     pmosHV  2     0.4   1   VBPC     EN      VDDA
 XMoffsns    nmosHV  1     0.45  1   sense    ENB     VSS
 XMoffnsns   pmosHV  1     0.4   1   nsense   EN      VDDA
+XMoffref    nmosHV  1     1     1   nref     ENB     VSS
+XMoffsink   nmosHV  1     1     1   nsink    ENB     VSS
+XMoffpref   pmosHV  1     1     1   pref     EN      VDDA
+XMoffpl     nmosHV  1     1     1   npl      ENB     VSS
+XMoffpls    nmosHV  1     1     1   npls     ENB     VSS
+XMd5hold    pmosHV  1     1     1   nd5      RNG1B   VDDA
+XMd50hold   nmosHV  1     1     1   nd50     RNG     VSS
 """
 
 RESISTORS_TABLE = """
@@ -86,13 +93,13 @@ OUTPUT = "build/gds/rastia_bias.gds"
 # the 500 kOhm sink at their right, and its other eight take a band of their own.
 BANDS = [
     ("nmosHV", "(XMref) XMsink XMref XMsink XMnsense XMsenseld XMsink XMref XMsink (XMref)"
-               "  XMoffn XMoffsns"),
+               "  XMoffn XMoffsns XMoffref XMoffsink"),
     ("nmosHV", "(XMrefc) XMsinkc XMrefc XMsinkc XMsinkc XMrefc XMsinkc (XMrefc)"
                "  XMrefen XMnboost XMnboostc XMoffnc"),
     ("nmosHV", "XMd5n1 XMd5n2 XMd5in XMd50n1 XMd50n2 XMd50in"
-               "  XMboostlim XMboostlc  XMplc*2 XMplsw XMpls*2"),
-    ("pmosHV", "XMd5p1 XMd5p2 XMd5ip XMd50p1 XMd50p2 XMd50ip  XMploff XMploffe XMpl*2"),
-    ("pmosHV", "(XMp) XMp*2 XMp*2 XMsense XMnpull XMp*2 XMp*2 (XMp)  XMoffp"),
+               "  XMboostlim XMboostlc  XMplc*2 XMplsw XMpls*2  XMoffpl XMoffpls XMd50hold"),
+    ("pmosHV", "XMd5p1 XMd5p2 XMd5ip XMd50p1 XMd50p2 XMd50ip  XMploff XMploffe XMpl*2  XMd5hold"),
+    ("pmosHV", "(XMp) XMp*2 XMp*2 XMsense XMnpull XMp*2 XMp*2 (XMp)  XMoffp XMoffpref"),
     ("pmosHV", "(XMpc) XMpc*4 XMpc*4 (XMpc)  XMx*4 XMxoff XMrng XMrngoff XMboost XMboostc"),
     ("pmosHV", "XMpl*8"),
     ("pmosHV", "XMoffpc XMoffnsns XMnboostl XMnboostlc  XRrefc/XRpc"),

@@ -40,6 +40,7 @@ XMFRD   nmosHV   1      2     1    FR     ENB    VSS
 XMBLU   pmosHV   1      2     1    BL     EN     VDDA
 XMBRU   pmosHV   1      2     1    BR     EN     VDDA
 XMPOU   pmosHV   1      2     1    PO     EN     VDDA
+XMNOD   nmosHV   1      2     1    NO     ENB    VSS
 """
 
 # The capacitor's plus net is its top plate, which LVS takes first.
@@ -62,7 +63,7 @@ OUTPUT = "build/gds/rastia_buf.gds"
 # same size. Matched groups are ABBA in a band, the input pair ABA over BAB
 # in two bands, each with dummies at its ends.
 BANDS = [
-    ("nmosHV", "XMON*17 XMONS*4 XMDD XMFLD XMFRD"),
+    ("nmosHV", "XMON*17 XMONS*4 XMDD XMFLD XMFRD XMNOD"),
     ("nmosHV", "-XMNY XMNY XMNF XMNY -XMNY  XMNT  -XMBLC XMBLC XMBRC XMBRC XMBLC -XMBLC"),
     ("nmosHV", "-XMNY XMNF XMNY XMNF -XMNY  XMNT  -XMBL XMBL XMBR XMBR XMBL -XMBL"),
     ("pmosHV", "-XMPY XMPY*2 XMPF*2 XMPF*2 XMPY*2 -XMPY  XMPT*2  XMGU XMBLU XMBRU XMPOU"),

@@ -85,6 +85,23 @@ XOFFR   nmosHV   1      0.45  1    NR2    RNG    VSS
 XSWV    nmosHV   4      0.45  1    NZV    RNG1B  NZ
 XCATCH  nmosHV   160    0.5   16   CD     Y      X
 XCATS   pmosHV   20     0.5   2    CD     ENB    VDDA
+XOFFPGL pmosHV   1      1     1    PGL    EN     VDDA
+XOFFPAL pmosHV   1      1     1    PAL    EN     VDDA
+XOFFPZL pmosHV   1      1     1    PZL    EN     VDDA
+XOFFPZ  nmosHV   1      2     1    PZ     ENB    Y
+XOFFNX  nmosHV   1      2     1    NX     ENB    VSS
+XOFFNZ  nmosHV   1      2     1    NZ     ENB    VSS
+XOFFXL1 nmosHV   1      2     1    NXL1   ENB    VSS
+XOFFXL2 nmosHV   1      2     1    NXL2   ENB    VSS
+XOFFZL1 nmosHV   1      2     1    NZL1   ENB    VSS
+XOFFZL2 nmosHV   1      2     1    NZL2   ENB    VSS
+XOFFSD  nmosHV   1      1     1    SD     ENB    VSS
+XOFFSDL nmosHV   1      1     1    SDL    ENB    VSS
+XOFFSS  nmosHV   1      1     1    SS     ENB    VSS
+XOFFCD  nmosHV   1      1     1    CD     ENB    Y
+XOFFSH  pmosHV   1      1     1    SH     RNG    VDDA
+XOFFSHZ pmosHV   1      1     1    SHZ    RNG    VDDA
+XOFFNZV nmosHV   1      1     1    NZV    RNG1   VSS
 """
 
 # name, kind, w, l, b, plus, minus
@@ -266,6 +283,15 @@ def catch_clamp():
     BANDS["sources_low_2"] += pattern("XCATS", 2)
 
 
+def power_down_levels():
+    # each hold sits in the band of the node that it holds
+    BANDS["sources_low_2"] += pattern("XOFFPGL XOFFPAL XOFFPZL", 1)
+    BANDS["mirror_low"] += pattern("XOFFXL1 XOFFXL2 XOFFZL1 XOFFZL2", 1)
+    BANDS["mirror_2"] += pattern("XOFFSD XOFFSDL XOFFSS", 1)
+    BANDS["cascode"] += pattern("XOFFNX XOFFNZ XOFFPZ XOFFCD XOFFNZV", 1)
+    BANDS["switches"] += pattern("XOFFSH XOFFSHZ", 1)
+
+
 # ---------------------------------------------------------------- bands
 # Each band of units has a channel of Metal4 tracks below it, one for each of
 # its nets. A unit drops Metal3 from its Metal2 strips to those tracks, and a
@@ -396,6 +422,7 @@ high_range()
 compensation()
 power_down()
 catch_clamp()
+power_down_levels()
 check_fingers((unit for units in BANDS.values() for unit in units), DEVICES)
 
 base = 0.0
