@@ -24,6 +24,14 @@ XMcap1      VDDA    q1      VDDA    VDDA  sg13_hv_pmos w=2u    l=2u    ng=1   $ 
 XMcap2      VSS     q2      VSS     VSS   sg13_hv_nmos w=2u    l=2u    ng=1   $ q2 stays near VSS on the ramp
 XMreset     q2      q1      VSS     VSS   sg13_hv_nmos w=0.4u  l=2u    ng=1   $ weak, holds q2 low with VDDD absent
 
+* With VDDD absent both inputs are low, and only leakage would hold q1 low if
+* the latch had been set. This path lifts q1 whenever A is low. The two diodes
+* drop most of VDDA, so with A at VDDD the switch stays under threshold and
+* the path draws under 4 nA at ff_hot.
+XMhold1     nhold1  nhold1  VDDA    VDDA  sg13_hv_pmos w=0.3u  l=5u    ng=1   $ diode
+XMhold2     nhold2  nhold2  nhold1  VDDA  sg13_hv_pmos w=0.3u  l=5u    ng=1   $ diode
+XMholda     q1      A       nhold2  VDDA  sg13_hv_pmos w=0.3u  l=5u    ng=1   $ on only while A is low
+
 * --------------------------------------------------------------- output drivers
 XMyp        Y       q1      VDDA    VDDA  sg13_hv_pmos w=4u    l=0.4u  ng=1   $ 1 pF within 10 ns
 XMyn        Y       q1      VSS     VSS   sg13_hv_nmos w=2u    l=0.45u ng=1   $ 1 pF within 10 ns

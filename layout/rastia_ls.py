@@ -28,6 +28,9 @@ XMyp     pmosHV  4     0.4   Y       q1    VDDA
 XMyn     nmosHV  2     0.45  Y       q1    VSS
 XMybp    pmosHV  4     0.4   YB      q2    VDDA
 XMybn    nmosHV  2     0.45  YB      q2    VSS
+XMhold1  pmosHV  0.3   5     nhold1  nhold1  VDDA
+XMhold2  pmosHV  0.3   5     nhold2  nhold2  nhold1
+XMholda  pmosHV  0.3   5     q1      A     nhold2
 """
 
 RAILS = {"VSS", "VDDA", "VDDD"}
@@ -192,6 +195,38 @@ def reset_bias(start):
     return [cap2, reset, cap1]
 
 
+def hold_path(start):
+    """The diodes and the A switch that lift q1, in a row right of the reset caps.
+
+    Each device's drain column meets the next one's source column on Metal1
+    across the gap, and each diode's gate head runs to its own drain column.
+    """
+    chain = []
+    x = start
+    for name in ("XMhold1", "XMhold2", "XMholda"):
+        device = Device(name, x, "right")
+        chain.append(device)
+        x = device.x2 + GAP
+    chain[0].strap(chain[0].source_x)
+    middle = (chain[0].bottom + chain[0].top) / 2
+    for left, right in zip(chain, chain[1:]):
+        rect("Metal1", left.drain_x - 0.08, middle - 0.08, right.source_x + 0.08, middle + 0.08)
+    for diode in chain[:2]:
+        near, far = diode.toward_channel(0.18), diode.toward_channel(0.47)
+        half = diode.l / 2
+        rect("GatPoly", diode.poly[0], diode.channel_edge(), diode.poly[2], diode.toward_channel(0.475))
+        rect("GatPoly", diode.gate_x - half, diode.toward_channel(0.175), diode.gate_x + half,
+             diode.toward_channel(0.475))
+        contact = diode.toward_channel(0.325)
+        rect("Cont", diode.gate_x - 0.08, contact - 0.08, diode.gate_x + 0.08, contact + 0.08)
+        rect("Metal1", diode.gate_x - 0.16, near, diode.drain_x + 0.16, far)
+        rect("Metal1", diode.drain_x - 0.08, far, diode.drain_x + 0.08, diode.bottom + 0.1)
+    switch = chain[2]
+    switch.drain_pin()
+    switch.gate_head(switch.gate_x)
+    return chain
+
+
 # ---------------------------------------------------------------- channel
 def draw_channel():
     for net, pins in stubs.items():
@@ -227,7 +262,8 @@ def check_stubs():
 inverter = input_inverter()
 latch = core()
 extras = reset_bias(max(device.x2 for device in latch) + GAP)
-devices = inverter + latch + extras
+holds = hold_path(max(device.x2 for device in extras) + GAP)
+devices = inverter + latch + extras + holds
 draw_channel()
 check_stubs()
 
