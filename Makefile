@@ -21,14 +21,13 @@ LOCKED_AT := tt,ss_cold,ff_hot
 all: test
 
 # ---------------------------------------------------------------- main job
-# Every bench of the whole circuit at the typical corner, one after another.
-# All benches run, and the exit status is non-zero if any row was missed.
-sim: $(CTRL_SIM)
-	@status=0; \
-	for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt || status=1; \
-	done; \
-	exit $$status
+# Every bench of the whole circuit at the typical corner in one call, which
+# keeps SIM_JOBS runs going side by side. All benches run, and the exit
+# status is non-zero if any row was missed.
+SIM_JOBS ?= $(shell nproc)
+
+sim: $(GDS) $(CTRL_SIM)
+	signoff sim $(CONFIG) $(BENCHES) --corner tt -j $(SIM_JOBS)
 
 # ---------------------------------------------------------------- controller
 # The burst bench loads this file into ngspice through d_cosim.

@@ -15,8 +15,12 @@ import json
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -178,6 +182,14 @@ def settled_time(time, signal, start, band):
 
 # ---------------------------------------------------------------- runs
 
+JOBS_VARIABLE = "RASTIA_MODEL_JOBS"
+
+# Four decks at a time by default. Sign-off already gives each of its other
+# runs a core, and four bring the slow corner's model run below the longest
+# of those, so more would only take cores from them.
+DEFAULT_JOBS = 4
+
+
 def _spiceinit():
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
@@ -206,8 +218,22 @@ def override_parameters(text, parameters):
     return "\n".join(lines) + "\n"
 
 
+def deck_jobs():
+    text = os.environ.get(JOBS_VARIABLE, str(DEFAULT_JOBS))
+    try:
+        jobs = int(text)
+    except ValueError:
+        raise BenchError(f"{JOBS_VARIABLE}={text!r} is not a whole number") from None
+    if jobs < 1:
+        raise BenchError(f"{JOBS_VARIABLE}={jobs} must be 1 or more")
+    return jobs
+
+
 class Runner:
-    """Writes each deck into its own folder under the run folder and runs it."""
+    """Writes each deck into its own folder under the run folder and runs it.
+
+    Several threads may call run at once, each driving its own ngspice.
+    """
 
     def __init__(self, folder, header, netlist, root):
         for path in (header, netlist):
@@ -215,6 +241,9 @@ class Runner:
                 raise BenchError(f"sign-off file {path!r}: missing")
         self.folder, self.header, self.netlist, self.root = folder, header, netlist, root
         self.init = _spiceinit()
+        self.lock = threading.Lock()
+        self.processes = set()
+        self.stopped = False
 
     def run(self, name, template, parameters):
         folder = os.path.join(self.folder, name)
@@ -226,15 +255,33 @@ class Runner:
             handle.write("\n".join(deck) + "\n")
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
             handle.write(self.init)
+
+        start = time.monotonic()
         with open(os.path.join(folder, "run.log"), "w") as log:
-            status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                    env=dict(os.environ, ROOT=self.root)).returncode
+            with self.lock:
+                if self.stopped:
+                    raise BenchError(f"{name}: not run, the bench was stopped")
+                process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                           stderr=subprocess.STDOUT, env=dict(os.environ, ROOT=self.root))
+                self.processes.add(process)
+            status = process.wait()
+            with self.lock:
+                self.processes.discard(process)
+        print(f"model bench: {name} ran {time.monotonic() - start:.0f} s", file=sys.stderr, flush=True)
+
         text = open(os.path.join(folder, "run.log")).read()
         failed = [line for line in text.splitlines()
                   if line.lower().startswith("error") or "aborted" in line.lower()]
         if status != 0 or failed:
             raise BenchError(f"{name}: ngspice exit {status}, {failed[0] if failed else 'see run.log'}")
         return folder
+
+    def stop(self):
+        """Kill the running decks and refuse new ones."""
+        with self.lock:
+            self.stopped = True
+            for process in self.processes:
+                process.kill()
 
     @staticmethod
     def printed(folder, name):
@@ -263,22 +310,33 @@ def _complex_table(folder, name):
     return frequency, pairs
 
 
-# ---------------------------------------------------------------- block parameters
+# ---------------------------------------------------------------- deck list
 
-def range_parameters(runner, range_key):
-    """Fit every parameter of one range from the block runs.
+WAKE_POINTS = (("high", "10u", "-0.5"), ("low", "-10u", "0.5"))
 
-    The range network runs first. Its DC sweep gives the Z and SENSE levels
-    at -FS and +FS, where the conveyor's Z and the buffer's Y are held for
-    their own AC runs, so each block works at the operating point that it
-    has in the whole circuit.
+# Start order of the decks that wait for nothing, slowest first at the slow
+# corner so that the pool drains evenly. The rest follow in list order.
+SLOWEST_FIRST = ("ac_2", "wake_high", "ac_0_1p", "wake_low", "ac_0_20p", "ac_0", "idd_2", "ac_1", "idd",
+                 "ccii_wake_low", "ccii_wake_high", "dc_2", "pd", "dc_0")
+
+
+def _network(folder):
+    """The range network's DC sweep, sorted by the current sunk from Z."""
+    sink, v_top, v_sense = _table(folder, "range_dc.txt")
+    order = np.argsort(sink)
+    return sink[order], v_top[order], v_sense[order]
+
+
+def range_runs(runner, range_key):
+    """The range network, then the conveyor and the buffer held at its levels.
+
+    The network's DC sweep gives the Z and SENSE levels at -FS and +FS, where
+    the conveyor's Z and the buffer's Y are held for their own AC runs, so each
+    block works at the operating point that it has in the whole circuit.
     """
     i_fs = model.RANGES[range_key]["i_fs"]
-    band = FIT_BAND_HZ[range_key]
     network = runner.run(f"range_{range_key}", "benches/model/range.sp", {"rng": range_key})
-    sink, v_top, v_sense = _table(network, "range_dc.txt")
-    order = np.argsort(sink)
-    sink, v_top, v_sense = sink[order], v_top[order], v_sense[order]
+    sink, v_top, v_sense = _network(network)
     # an input of -FS is conveyed as a current out of Z, which raises Z
     z_levels = np.interp([-i_fs, i_fs], sink, v_top)
     y_levels = np.interp([-i_fs, i_fs], sink, v_sense)
@@ -289,8 +347,72 @@ def range_parameters(runner, range_key):
     buffer = runner.run(f"buf_{range_key}", "benches/model/buf.sp",
                         {"rng": range_key, "vy_1": f"{y_levels[0]:.6g}", "vy_3": f"{y_levels[1]:.6g}",
                          "vy_span": f"{span:.6g}"})
-    noise = runner.run(f"noise_{range_key}", "benches/model/noise.sp",
-                       {"rng": range_key, "iin": 0, "csrc": "10p", "idark": 1})
+    return {f"network_{range_key}": network, f"ccii_{range_key}": ccii, f"buffer_{range_key}": buffer}
+
+
+def independent_decks():
+    """Every deck that needs no other deck's result, as (name, template, parameters)."""
+    decks = []
+    for key in model.RANGES:
+        decks += [(f"noise_{key}", "benches/model/noise.sp", {"rng": key, "iin": 0, "csrc": "10p", "idark": 1}),
+                  (f"ac_{key}", "benches/ac.sp", {"rng": key, "csrc": "10p"}),
+                  (f"dc_{key}", "benches/dc.sp", {"rng": key})]
+    for capacitance in ("1p", "20p"):
+        decks.append((f"ac_0_{capacitance}", "benches/ac.sp", {"rng": 0, "csrc": capacitance}))
+    decks += [("idd", "benches/idd.sp", {"rng": 1}),
+              ("idd_2", "benches/idd.sp", {"rng": 2}),
+              ("pd", "benches/pd.sp", {"rng": 0})]
+    for name, current, level in WAKE_POINTS:
+        decks += [(f"ccii_wake_{name}", "benches/model/ccii_wake.sp", {"rng": 0, "t_enable": "0.5u", "iin": current}),
+                  (f"buf_wake_{name}", "benches/model/buf_wake.sp", {"rng": 0, "t_enable": "0.5u", "vy": level}),
+                  (f"wake_{name}", "benches/wake.sp", {"rng": 0, "iin": current})]
+    return sorted(decks, key=lambda deck: SLOWEST_FIRST.index(deck[0]) if deck[0] in SLOWEST_FIRST
+                  else len(SLOWEST_FIRST))
+
+
+def _labelled(name, function, *arguments):
+    try:
+        return function(*arguments)
+    except BenchError:
+        raise
+    except Exception as error:
+        raise BenchError(f"{name}: {type(error).__name__}: {error}") from error
+
+
+def run_decks(runner, jobs):
+    """Every deck of the bench, `jobs` at a time, as folders by deck name.
+
+    Each range's chain (network, conveyor, buffer) starts first, because the
+    conveyor can not start before its network is done. A failed deck stops
+    only the decks that need its levels, and every failure is reported.
+    """
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {f"range_{key}": pool.submit(_labelled, f"range_{key}", range_runs, runner, key)
+                   for key in model.RANGES}
+        for name, template, parameters in independent_decks():
+            futures[name] = pool.submit(_labelled, name, runner.run, name, template, parameters)
+        folders, failures = {}, []
+        for name, future in futures.items():
+            try:
+                result = future.result()
+            except BenchError as error:
+                failures.append(str(error))
+                continue
+            folders.update(result if isinstance(result, dict) else {name: result})
+    if failures:
+        raise BenchError("\n".join(failures))
+    return folders
+
+
+# ---------------------------------------------------------------- block parameters
+
+def range_parameters(folders, range_key):
+    """Fit every parameter of one range from its block runs."""
+    i_fs = model.RANGES[range_key]["i_fs"]
+    band = FIT_BAND_HZ[range_key]
+    network, ccii = folders[f"network_{range_key}"], folders[f"ccii_{range_key}"]
+    buffer, noise = folders[f"buffer_{range_key}"], folders[f"noise_{range_key}"]
+    sink, v_top, v_sense = _network(network)
 
     points = []
     for point in (1, 2, 3):
@@ -343,17 +465,14 @@ def range_parameters(runner, range_key):
     return {"points": points, "dc": dc, "noise": fit_noise(frequency, density), "i_active": float(i_active)}
 
 
-def wake_parameters(runner):
+def wake_parameters(folders):
     """Tail of the range node's wake-up, and the buffer's own wake-up time.
 
     Both run at +FS and -FS of the 50 kOhm range, as the wake-up bench does.
     """
     fits = {"t_dead": [], "tau": [], "t_buffer": []}
-    for name, current, level in (("high", "10u", "-0.5"), ("low", "-10u", "0.5")):
-        conveyor = runner.run(f"ccii_wake_{name}", "benches/model/ccii_wake.sp",
-                              {"rng": 0, "t_enable": "0.5u", "iin": current})
-        buffer = runner.run(f"buf_wake_{name}", "benches/model/buf_wake.sp",
-                            {"rng": 0, "t_enable": "0.5u", "vy": level})
+    for name, current, _ in WAKE_POINTS:
+        conveyor, buffer = folders[f"ccii_wake_{name}"], folders[f"buf_wake_{name}"]
         try:
             start = measure.read_meta(os.path.join(conveyor, "ccii_wake_meta.txt"))["start"]
             time, v_sense, v_mid = _table(conveyor, "ccii_wake.txt")
@@ -381,14 +500,14 @@ def _bandwidths(folder):
     return widths
 
 
-def transistor_figures(runner):
+def transistor_figures(folders):
     """The whole circuit's figures that the model predicts, from the benches' own decks."""
     figures = {"bw_mhz": {}, "bw_by_point_mhz": {}, "inl_pct": {}, "rt_kohm": {}}
     for range_key in model.RANGES:
-        widths = _bandwidths(runner.run(f"ac_{range_key}", "benches/ac.sp", {"rng": range_key, "csrc": "10p"}))
+        widths = _bandwidths(folders[f"ac_{range_key}"])
         figures["bw_by_point_mhz"][range_key] = [width / 1e6 for width in widths]
         figures["bw_mhz"][range_key] = min(widths) / 1e6
-        folder = runner.run(f"dc_{range_key}", "benches/dc.sp", {"rng": range_key})
+        folder = folders[f"dc_{range_key}"]
         try:
             transfer = measure.bench_dc(folder)
             figures["inl_pct"][range_key] = transfer["inl_pct"]
@@ -396,14 +515,14 @@ def transistor_figures(runner):
         except measure.MeasureError as error:
             raise BenchError(f"{folder}: {error}") from None
     for capacitance in ("1p", "20p"):
-        widths = _bandwidths(runner.run(f"ac_0_{capacitance}", "benches/ac.sp", {"rng": 0, "csrc": capacitance}))
+        widths = _bandwidths(folders[f"ac_0_{capacitance}"])
         figures[f"bw_{capacitance}_mhz"] = min(widths) / 1e6
-    figures["idd_ua"] = runner.printed(runner.run("idd", "benches/idd.sp", {"rng": 1}), "idd_ua")
-    figures["idd_500k_ua"] = runner.printed(runner.run("idd_2", "benches/idd.sp", {"rng": 2}), "idd_ua")
-    figures["idd_pd_na"] = runner.printed(runner.run("pd", "benches/pd.sp", {"rng": 0}), "idd_na")
+    figures["idd_ua"] = Runner.printed(folders["idd"], "idd_ua")
+    figures["idd_500k_ua"] = Runner.printed(folders["idd_2"], "idd_ua")
+    figures["idd_pd_na"] = Runner.printed(folders["pd"], "idd_na")
     wakes = []
-    for name, current in (("wake_high", "10u"), ("wake_low", "-10u")):
-        folder = runner.run(name, "benches/wake.sp", {"rng": 0, "iin": current})
+    for name, _, _ in WAKE_POINTS:
+        folder = folders[f"wake_{name}"]
         try:
             wakes.append(measure.bench_wake(folder)["t_wake_us"])
         except measure.MeasureError as error:
@@ -423,6 +542,16 @@ def bandwidth_errors(parameters, figures, range_key):
     return errors
 
 
+def _stop_on_signal(runner):
+    """A time-out's signal kills the running decks too, because orphaned
+    ngspice runs would hold their cores through the rest of sign-off."""
+    def handler(number, frame):
+        runner.stop()
+        raise BenchError(f"stopped by signal {number}")
+    for number in (signal.SIGTERM, signal.SIGINT):
+        signal.signal(number, handler)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -430,13 +559,15 @@ def main():
         return 2
     try:
         runner = Runner(folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), os.getcwd())
+        _stop_on_signal(runner)
+        folders = run_decks(runner, deck_jobs())
         parameters = {
             "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
             "netlist": os.environ.get("SIGNOFF_NETLIST"),
-            "ranges": {key: range_parameters(runner, key) for key in model.RANGES},
-            "wake": wake_parameters(runner),
+            "ranges": {key: range_parameters(folders, key) for key in model.RANGES},
+            "wake": wake_parameters(folders),
         }
-        figures = transistor_figures(runner)
+        figures = transistor_figures(folders)
         parameters["supply"] = {"i_power_down": figures["idd_pd_na"] * 1e-9}
         parameters["transistors"] = figures
         path = os.path.join(folder, "model_parameters.json")
@@ -449,7 +580,8 @@ def main():
         predicted = model.predictions(parameters)
         text = model.report(parameters)
     except (BenchError, model.ModelError) as error:
-        print(f"model bench: {error}", file=sys.stderr)
+        for line in str(error).splitlines():
+            print(f"model bench: {line}", file=sys.stderr)
         return 1
     print(text)
     print(f"bw_model_mhz = {predicted['ranges']['0']['bw_mhz']:.6g}")

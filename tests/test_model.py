@@ -336,3 +336,77 @@ def test_parameter_override():
     assert lines[1] == ".param t_enable=0.5u"
     assert ".param rng=1 iin=0 csrc=20p idark=1" in lines
     assert ".param ifs={rng > 0.5 ? 100u : 10u}" in lines
+
+
+# ---------------------------------------------------------------- deck scheduling
+
+class FakeRunner:
+    """Stands in for ngspice: makes each deck's folder and records the order."""
+
+    def __init__(self, folder, failing=()):
+        self.folder, self.failing = folder, set(failing)
+        self.order, self.parameters = [], {}
+
+    def run(self, name, template, parameters):
+        folder = os.path.join(self.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        self.order.append(name)
+        self.parameters[name] = parameters
+        if name in self.failing:
+            raise model_bench.BenchError(f"{name}: ngspice exit 1, see run.log")
+        if name.startswith("range_"):
+            sink = np.linspace(-2e-4, 2e-4, 41)
+            with open(os.path.join(folder, "range_dc.txt"), "w") as handle:
+                handle.write("sink v_top v_sense\n")
+                for value in sink:
+                    handle.write(f"{value:.6e} {-5e3 * value:.6e} {-4.9e3 * value:.6e}\n")
+        return folder
+
+
+def test_every_deck_runs_once_and_each_block_after_its_network(tmp_path):
+    runner = FakeRunner(str(tmp_path))
+    folders = model_bench.run_decks(runner, 3)
+    assert len(runner.order) == len(set(runner.order))
+    for key in model.RANGES:
+        network = runner.order.index(f"range_{key}")
+        assert runner.order.index(f"ccii_{key}") > network
+        assert runner.order.index(f"buf_{key}") > network
+        assert folders[f"network_{key}"] == os.path.join(str(tmp_path), f"range_{key}")
+        assert float(runner.parameters[f"ccii_{key}"]["vz_1"]) > 0 > float(runner.parameters[f"ccii_{key}"]["vz_3"])
+    expected = {name for name, _, _ in model_bench.independent_decks()}
+    assert expected <= set(folders)
+    assert {"ac_0", "dc_2", "noise_1", "idd_2", "pd", "wake_low", "ccii_wake_high", "buf_wake_low"} <= expected
+
+
+def test_every_failed_deck_is_named(tmp_path):
+    runner = FakeRunner(str(tmp_path), failing=("range_1", "ac_2", "pd"))
+    with pytest.raises(model_bench.BenchError) as raised:
+        model_bench.run_decks(runner, 2)
+    message = str(raised.value)
+    for name in ("range_1", "ac_2", "pd"):
+        assert name in message
+    # the failed network stops only its own conveyor and buffer
+    assert "ccii_1" not in runner.order and "buf_1" not in runner.order
+    assert "ccii_0" in runner.order and "wake_high" in runner.order
+
+
+def test_a_crash_inside_a_deck_is_named(tmp_path):
+    runner = FakeRunner(str(tmp_path))
+    runner.run = lambda name, template, parameters: 1 / 0 if name == "idd" else FakeRunner.run(
+        runner, name, template, parameters)
+    with pytest.raises(model_bench.BenchError, match="idd: ZeroDivisionError"):
+        model_bench.run_decks(runner, 2)
+
+
+@pytest.mark.parametrize("text", ["", "four", "0", "-2", "2.5"])
+def test_bad_deck_count_fails(monkeypatch, text):
+    monkeypatch.setenv(model_bench.JOBS_VARIABLE, text)
+    with pytest.raises(model_bench.BenchError, match=model_bench.JOBS_VARIABLE):
+        model_bench.deck_jobs()
+
+
+def test_deck_count_default_and_setting(monkeypatch):
+    monkeypatch.delenv(model_bench.JOBS_VARIABLE, raising=False)
+    assert model_bench.deck_jobs() == model_bench.DEFAULT_JOBS
+    monkeypatch.setenv(model_bench.JOBS_VARIABLE, "7")
+    assert model_bench.deck_jobs() == 7

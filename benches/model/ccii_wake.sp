@@ -17,7 +17,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "start $&t_enable" > ccii_wake_meta.txt
-tran 2n 6u
+* Both polarities have settled to 1e-5 of full scale by 2 us at ss_cold, so
+* the run stops at 3 us. t_dead and tau then differ from a 6 us run by less
+* than one part in a million.
+tran 2n 3u
 linearize v(sense) v(vmid)
 wrdata ccii_wake.txt v(sense) v(vmid)
 .endc
