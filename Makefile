@@ -16,7 +16,7 @@ CROSSINGS := crossings/rastia_crossings.toml
 CROSS_AT  := ss_cold_3v6,ff_hot_3v0,ss_cold_bcs,ff_hot_wcs
 LOCKED_AT := tt,ss_cold,ff_hot
 
-.PHONY: all sim logic flow test unit layout plot datasheet rules signoff pending crossings clean
+.PHONY: all sim logic flow test unit layout plot datasheet rules signoff pending crossings pd_levels spread clean
 
 all: test
 
@@ -109,6 +109,17 @@ crossings: $(GDS)
 	signoff sim $(CROSSINGS) range_change --corner $(LOCKED_AT),$(CROSS_AT) \
 	    --out build/crossings/range_change > build/crossings/range_change.log 2>&1 || status=1; \
 	cat build/crossings/*.log; exit $$status
+
+# Outside sign-off: the 500 to 50 kOhm ratio on 30 mismatch samples at tt,
+# the stretch row ratio_500k_spread.
+spread: $(GDS)
+	signoff sim $(CROSSINGS) ratio --corner tt --out build/crossings/spread
+
+# Outside sign-off: the spread of every inner node's power-down level when
+# started from VDDA and from VSS, each range, VDDD present and absent.
+pd_levels: $(GDS)
+	signoff sim $(CROSSINGS) pd_levels --corner $(LOCKED_AT) --at rng=0,1,2 --at vddd_on=1,0 \
+	    --out build/crossings/pd_levels
 
 clean:
 	rm -rf build .pytest_cache rastia/__pycache__ tests/__pycache__

@@ -765,3 +765,26 @@ the five extracted cells (run P1). Figures are in dB at 1 kHz, 100 kHz and 1 MHz
   XCR at 40 um left a 0.07 um gap between the TopMetal1 strap of its top plate and the
   PCell's plate, whose inset grows at some sizes, so LVS found NR open and DRC a notch.
   The strap now reaches 1.6 um over the plate in every cell.
+
+11.5 Power-down levels
+  With EN low an earlier circuit found a false operating point at ss_cold in the 5 kOhm
+  range with 100 uA drawn out of IIN (Z at -26 V, NZ at -54 V) and its transient stopped.
+  Several nodes reached a rail only through off devices. The bench benches/pd_levels.sp
+  (make pd_levels) lists the inner nodes of every cell, starts them once from an operating
+  point with every node at VDDA and every shifter set, and twice from transients released
+  from VDDA and from VSS, and prints the largest spread of a node's level. It read 2246 to
+  3285 mV with VDDD present at every corner and range. Small long-channel switches now hold
+  each such node while EN is low: the class-A stack nodes PGL, PAL and PZL at VDDA, PZ and
+  CD at Y, NX, NZ, the 500 kOhm stack nodes, SD, SDL and SS at VSS in the conveyor, nref,
+  nsink, npl and npls at VSS and pref at VDDA in the bias cell, and NO at VSS in the
+  buffer. SH and SHZ (at VDDA outside the 5 kOhm range), NZV (at VSS in the 500 kOhm
+  range) and the decoder's nd5 and nd50 float in operation too, and are held by their
+  range selects. With VDDD present the spread fell under 0.001 mV at every corner and
+  range.
+
+  With VDDD absent both inputs of a level shifter are low, and a latch left set was held
+  only by leakage (10.16). A path of two diode-connected PMOS and a switch on A now lifts
+  q1 whenever A is low, so the reset state is the only stable one. It draws under 4 nA at
+  ff_hot in a shifter whose input is high. The range network's and the conveyor's own
+  benches then found no operating point at ss_cold, because the path's inner nodes carry
+  only fA there, and their configurations now set rshunt as the whole circuit's do.
