@@ -125,11 +125,11 @@ simulated and worked.
 ==================================== ============================ ==========================
 Quantity                             Extreme simulated            Run
 ==================================== ============================ ==========================
-VDDA                                 3.6 V                        S8, X4
-VDDD                                 1.32 V                       S8, X4
-Temperature                          -40 C and 85 C               S8, X4
+VDDA                                 3.6 V                        S9, X4
+VDDD                                 1.32 V                       S9, X4
+Temperature                          -40 C and 85 C               S9, X4
 Input current                        twice full scale, both signs X4 (overload limit case)
-Supply ramp with EN high             0 to VDDA in the startup row  S8
+Supply ramp with EN high             0 to VDDA in the startup row  S9
 ==================================== ============================ ==========================
 
 3.2 Recommended conditions
@@ -156,7 +156,7 @@ Clock of rastia_ctrl                                 20      MHz
 4 Electrical characteristics
 ============================
 
-Every figure below comes from run S8 (``.ci/run`` in a fresh clone, so ``signoff run`` on
+Every figure below comes from run S9 (``.ci/run`` in a fresh clone, so ``signoff run`` on
 ``signoff/rastia.toml`` and on the five cell configurations, on the circuits, layout and
 controller as committed with this file). Min and max are taken over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C,
 wcs passives) and ff_hot (3.6 V, 85 C, bcs passives), and typ is tt. The source of each
@@ -179,8 +179,8 @@ Characteristic                            Conditions     Min     Typ     Max    
 Transimpedance                            500 kOhm range 327.7   500.0   727.0   kOhm      E
 Transimpedance                            50 kOhm range  32.77   49.99   72.64   kOhm      E
 Transimpedance                            5 kOhm range   4.540   4.986   5.429   kOhm      E
-Ratio 500 kOhm to 10 x 50 kOhm, error     nominal        0.014   0.027   0.072   %         E
-Ratio error sigma, 30 samples             tt                     0.544           %         E
+Ratio 500 kOhm to 10 x 50 kOhm, error     nominal        0.014   0.027   0.073   %         E
+Ratio error sigma, 30 samples             tt, run S8             0.544           %         E
 Transfer error against VMID - I*R_nominal 50 kOhm range          0.18            %FS       E
 Transfer error against VMID - I*R_nominal 5 kOhm range           0.80            %FS       E
 Transfer nonlinearity                     500 kOhm range 0.008   0.008   0.039   %FS       E
@@ -188,57 +188,64 @@ Transfer nonlinearity                     50 kOhm range  0.017   0.017   0.050  
 Transfer nonlinearity                     5 kOhm range   0.015   0.017   0.051   %FS       E
 Transfer nonlinearity, model              50 kOhm range  0.014   0.014   0.039   %FS       M
 Transfer nonlinearity, model              5 kOhm range   0.028   0.028   0.048   %FS       M
-Output offset sigma, 30 samples           500 kOhm, 0 A          6.07            mV        E
-Output offset sigma, 30 samples           50 kOhm, 0 A   3.07    4.91    7.81    mV        E
-Input impedance at 100 kHz                500 kOhm range 857     1005    1082    Ohm       E
-Input impedance at 100 kHz                50 kOhm range  57.23   59.00   59.28   Ohm       E
-Input impedance at 100 kHz                5 kOhm range   6.61    7.08    7.58    Ohm       E
-Input impedance at 100 kHz, conveyor      50 kOhm range  57.21   59.00   59.29   Ohm       C
--3 dB bandwidth                           500 kOhm range 0.302   0.493   0.961   MHz       E
--3 dB bandwidth                           50 kOhm range  3.24    5.43    8.20    MHz       E
--3 dB bandwidth                           5 kOhm range   13.90   17.74   17.97   MHz       E
--3 dB bandwidth, 1 pF source              50 kOhm range  2.77    4.20    7.11    MHz       E
--3 dB bandwidth, 20 pF source             50 kOhm range  3.67    5.28    6.29    MHz       E
--3 dB bandwidth, current into Z           50 kOhm range  4.46    6.77    10.56   MHz       C
-Model against transistors, bandwidth      50 kOhm range  1.05    4.68    4.68    %         M
-Model against transistors, bandwidth      500 kOhm range 9.6     15.0    33.4    %         M
-Conveyor loop phase margin                1 and 20 pF    64.4    76.6    106.5   deg       E
-Conveyor loop phase margin                500 kOhm range 52.9    67.6    105.8   deg       E
-Buffer loop phase margin                  5 pF load      53.6    61.2    68.6    deg       E
-Buffer loop phase margin, buffer alone    5 pF load      53.5    61.1    68.3    deg       C
-Supply rejection VOUT/VDDA at 1 kHz       500 kOhm range -72.2   -61.1   -41.7   dB        E
-Supply rejection VOUT/VDDA at 1 kHz       50 kOhm range  -70.0   -70.0   -46.3   dB        E
+Output offset sigma, 30 samples           500 kOhm, 0 A          6.50            mV        E
+Output offset sigma, 30 samples           50 kOhm, 0 A   2.87    4.53    7.06    mV        E
+Input impedance at 100 kHz                500 kOhm range 859     1007    1083    Ohm       E
+Input impedance at 100 kHz                50 kOhm range  57.26   59.05   59.34   Ohm       E
+Input impedance at 100 kHz                5 kOhm range   6.62    7.09    7.59    Ohm       E
+Input impedance at 100 kHz, conveyor      50 kOhm range  57.25   59.05   59.34   Ohm       C
+-3 dB bandwidth                           500 kOhm range 0.303   0.497   0.971   MHz       E
+-3 dB bandwidth                           50 kOhm range  3.23    5.53    8.41    MHz       E
+-3 dB bandwidth                           5 kOhm range   13.96   17.67   17.86   MHz       E
+-3 dB bandwidth, 1 pF source              50 kOhm range  2.74    4.19    7.33    MHz       E
+-3 dB bandwidth, 20 pF source             50 kOhm range  3.68    5.34    6.35    MHz       E
+-3 dB bandwidth, current into Z           50 kOhm range  4.46    6.78    10.56   MHz       C
+Model against transistors, bandwidth      50 kOhm range  1.04    5.08    5.08    %         M
+Model against transistors, bandwidth      500 kOhm range 9.5     15.2    33.2    %         M
+Conveyor loop phase margin                1 and 20 pF    63.4    75.6    102.7   deg       E
+Conveyor loop phase margin                500 kOhm range 52.8    67.5    105.4   deg       E
+Buffer loop phase margin                  5 pF load      53.5    61.1    68.5    deg       E
+Buffer loop phase margin, buffer alone    5 pF load      53.4    60.9    68.2    deg       C
+Supply rejection VOUT/VDDA at 1 kHz       500 kOhm range -72.6   -61.3   -42.5   dB        E
+Supply rejection VOUT/VDDA at 1 kHz       50 kOhm range  -70.1   -70.1   -46.3   dB        E
 Supply rejection VOUT/VDDA at 1 kHz       5 kOhm range   -51.2   -50.4   -49.8   dB        E
-Supply rejection VOUT/VDDA at 100 kHz     500 kOhm range -37.5   -37.5   -22.4   dB        E
-Supply rejection VOUT/VDDA at 100 kHz     50 kOhm range  -47.6   -44.7   -41.2   dB        E
+Supply rejection VOUT/VDDA at 100 kHz     500 kOhm range -52.2   -52.2   -22.9   dB        E
+Supply rejection VOUT/VDDA at 100 kHz     50 kOhm range  -53.0   -52.5   -46.0   dB        E
 Supply rejection VOUT/VDDA at 100 kHz     5 kOhm range   -46.7   -45.5   -44.1   dB        E
-Supply rejection VOUT/VDDA at 1 MHz       500 kOhm range -10.2   -10.2   +1.3    dB        E
-Supply rejection VOUT/VDDA at 1 MHz       50 kOhm range  -28.5   -24.1   -24.1   dB        E
-Supply rejection VOUT/VDDA at 1 MHz       5 kOhm range   -28.1   -26.3   -24.6   dB        E
-Input current noise at 100 kHz            500 kOhm range 1.04    1.12    1.18    pA/rtHz   E
+Supply rejection at 1 kHz, worst sample   500 kOhm, mc                   -42.2   dB        E
+Supply rejection at 1 kHz, worst sample   50 kOhm, mc                    -45.7   dB        E
+Supply rejection at 1 kHz, worst sample   5 kOhm, mc                     -45.8   dB        E
+Supply rejection at 100 kHz, worst sample 500 kOhm, mc                   -22.4   dB        E
+Supply rejection at 100 kHz, worst sample 50 kOhm, mc                    -45.3   dB        E
+Supply rejection at 100 kHz, worst sample 5 kOhm, mc                     -43.2   dB        E
+Supply rejection VOUT/VDDA at 1 MHz       500 kOhm range -9.5    -9.5    +1.3    dB        E
+Supply rejection VOUT/VDDA at 1 MHz       50 kOhm range  -35.8   -26.2   -26.0   dB        E
+Supply rejection VOUT/VDDA at 1 MHz       5 kOhm range   -28.1   -26.3   -24.7   dB        E
+Input current noise at 100 kHz            500 kOhm range 1.08    1.16    1.22    pA/rtHz   E
 Input current noise at 100 kHz            50 kOhm range  2.96    3.23    3.52    pA/rtHz   E
-Noise-limited resolution                  500 kOhm range 10.5    11.1    11.4    bits      M
+Noise-limited resolution                  500 kOhm range 10.4    11.0    11.4    bits      M
 Noise-limited resolution                  50 kOhm range  10.8    11.2    11.7    bits      M
 Noise-limited resolution                  5 kOhm range   11.8    12.0    12.3    bits      M
-Wake-up from EN to 1 %FS                  500 kOhm, +-FS 3.22    4.52    7.23    us        E
-Wake-up from EN to 1 %FS                  50 kOhm, +-FS  0.383   0.591   0.967   us        E
-Range step with EN high to 1 %FS          into 50 or 5k  0.219   2.397   2.965   us        E
-Range step with EN high to 1 %FS          50 to 500 kOhm 1.71    2.52    3.56    us        E
-Bias settling from EN to 1 %              both ranges    0.411   0.510   0.549   us        C
-Level shifter delay, both edges           EN's loads     4.44    4.99    6.18    ns        C
-Start-up from a supply ramp, EN high      full scale     0.02    0.59    1.07    us        E
-VOUT error at READY, default counts       50, 5 kOhm     0.000   0.000   0.0004  %FS       E
+Wake-up from EN to 1 %FS                  500 kOhm, +-FS 3.30    4.60    7.39    us        E
+Wake-up from EN to 1 %FS                  50 kOhm, +-FS  0.353   0.575   0.937   us        E
+Wake-up from EN to 1 %FS                  5 kOhm, +-FS   0.287   0.453   0.903   us        E
+Range step with EN high to 1 %FS          into 50 or 5k  0.247   2.387   2.939   us        E
+Range step with EN high to 1 %FS          50 to 500 kOhm 1.85    3.14    3.55    us        E
+Bias settling from EN to 1 %              both ranges    0.441   0.510   0.545   us        C
+Level shifter delay, both edges           EN's loads     4.65    5.22    6.45    ns        C
+Start-up from a supply ramp, EN high      full scale     0.02    0.15    0.66    us        E
+VOUT error at READY, default counts       50, 5 kOhm     0.000   0.000   0.0012  %FS       E
 VOUT error at the last READY, auto mode   two cases      0.000   0.0002  0.0002  %FS       E
 Active supply current                     5 kOhm range   649     710     763     uA        E
 Active supply current                     50 kOhm range  371     371     375     uA        M
 Active supply current                     500 kOhm range 229     230     233     uA        E
-Power-down current                        EN low         6.46    7.25    15.1    nA        E
+Power-down current                        EN low         6.76    7.57    16.0    nA        E
 ========================================= ============== ======= ======= ======= ========= ===
 
 The noise figures are .noise estimates of the circuit's small-signal noise at the
 operating point, because ngspice has no periodic noise analysis. The resolution is log2 of
 the full-scale range 2 I_FS over the rms input noise from one over the range's wake-up
-count to pi/2 times the model's bandwidth (8.12, 26.3 and 0.86 MHz at tt). The active
+count to pi/2 times the model's bandwidth (8.24, 25.8 and 0.87 MHz at tt). The active
 current in the 5 and 500 kOhm ranges at ss_cold and ff_hot and the power-down current at
 tt and ss_cold are the transistor runs of the model bench. The power-down current of the
 extracted netlists is almost all conductance that the simulator adds: ngspice's minimum
@@ -252,15 +259,13 @@ of VDDA. The 500 kOhm rows of input impedance and of supply rejection at 100 kHz
 1 MHz miss the project's own limits and stand in signoff/pending, as does the stretch row
 of the ratio's spread.
 
-With VDDD absent, run S8 read the same power-down current as with VDDD on at every
-corner (6.44 nA at ss_cold). Run S7, one change earlier, found at ss_cold an operating point
-with the three level shifters' outputs at 2.3 V, which turns the circuit on in the
-500 kOhm range and draws 486 uA. The shifters are meant to reset through their MOS
-capacitors as VDDA ramps, which an operating point does not model, and no ramp with VDDD
-absent was run. A defined power-down level on every node is an open item in
-signoff/pending.
+Every inner node is held at a defined level while EN is low, and with VDDD absent each
+level shifter has only its reset state, which leaves the circuit in the 50 kOhm range.
+Run S9 read the power-down current with VDDD absent no higher than with VDDD on at every
+corner (6.76 nA at ss_cold). The rows marked mc are the worst of ten fixed-seed mismatch
+samples at ss_cold.
 
-The controller's figures are listed in the following table (run S8, source R).
+The controller's figures are listed in the following table (run S9, source R).
 
 ========================================= ======================================== =========
 Characteristic                            Conditions                               Value
@@ -339,21 +344,21 @@ The average supply current is
 
 with t_ON the wake-up count and the conversion time, so EN is high for 4 us a sample with
 the default counts of the 50 and 5 kOhm ranges and a 1 us conversion, and 9 us in the
-500 kOhm range. The model's figures at tt are listed in the following table (run S8,
+500 kOhm range. The model's figures at tt are listed in the following table (run S9,
 source M, ``python3 -m rastia.model`` on the tt parameter file).
 
 =========== ============== ============= ==============
 Sample rate 50 kOhm range  5 kOhm range  500 kOhm range
 =========== ============== ============= ==============
-10 Hz       22.1 nA        35.6 nA       28.0 nA
-100 Hz      155.7 nA       291.2 nA      214.4 nA
+10 Hz       22.4 nA        36.0 nA       28.3 nA
+100 Hz      156.0 nA       291.5 nA      214.8 nA
 1 kHz       1.5 uA         2.8 uA        2.1 uA
 10 kHz      14.9 uA        28.4 uA       20.7 uA
 100 kHz     148.5 uA       283.9 uA      207.2 uA
-250 kHz     371.2 uA       709.8 uA      230.2 uA (at 111 kHz)
+250 kHz     371.2 uA       709.8 uA      230.3 uA (at 111 kHz)
 =========== ============== ============= ==============
 
-Below about 10 Hz the power-down current sets the average (7.2 nA at tt in the model
+Below about 10 Hz the power-down current sets the average (7.6 nA at tt in the model
 bench). A shorter
 wake-up count lowers the average in proportion, as long as it stays above the wake-up time
 at the coldest corner of use.
@@ -361,8 +366,8 @@ at the coldest corner of use.
 7 Typical curves
 ================
 
-Every curve is generated by ``doc/plot_datasheet.py`` from the folders of run S8
-(``make datasheet RUN=S8``).
+Every curve is generated by ``doc/plot_datasheet.py`` from the folders of run S9
+(``make datasheet RUN=S9``).
 
 .. figure:: datasheet_dc.png
 
@@ -451,17 +456,17 @@ strips with its force and sense gates at its head and the sense wire on the resi
 contact, and the two halves of each level shifter's latch side by side. Every cell passes
 the kit's DRC and LVS in its own configuration and the two rules that ``rastia/rules.py``
 measures (LU.b and the wide-line spacing). The cells' sizes and extracted wiring
-capacitance are listed in the following table (run S8).
+capacitance are listed in the following table (run S9).
 
 ============== ========== =========== =========== ============ =========
 Cell           Instances  Width (um)  Height (um) Area (um2)   Wiring
 ============== ========== =========== =========== ============ =========
-rastia_ccii    1          153.1       382.7       58,607       3.26 pF
+rastia_ccii    1          153.1       395.3       60,536       3.59 pF
 rastia_buf     1          75.5        185.8       14,024       0.67 pF
-rastia_bias    1          50.3        157.1       7,906        0.66 pF
+rastia_bias    1          58.5        166.5       9,740        0.75 pF
 rastia_range   1          137.3       43.7        6,005        0.32 pF
-rastia_ls      3          24.3        15.4        374          0.02 pF
-Total                                             87,665
+rastia_ls      3          44.3        15.4        684          0.03 pF
+Total                                             92,357
 ============== ========== =========== =========== ============ =========
 
 The total counts the three level shifters and no top-level routing, because the top cell is

@@ -761,6 +761,14 @@ the five extracted cells (run P1). Figures are in dB at 1 kHz, 100 kHz and 1 MHz
   the ten samples before and after), so XPZC is not the main term of the spread, and the
   change was not kept.
 
+  With the repairs of 11.1 and 11.2 drawn, run S9 (the project's seed) read offset_sigma
+  4.53, 7.06 and 2.87 mV at tt, ss_cold and ff_hot and offset_500k 6.50 mV at tt. Run O7
+  (seed 7, ``signoff sim signoff/rastia.toml offset --seed 7``, on the circuits of 11.1 and
+  11.2 before the power-down holds of 11.5 were added) read 6.00, 8.95 and 4.12 mV and
+  5.27 mV. One sample of seed 7 reads -17.0, -24.1 and -11.6 mV at the three corners and
+  sets much of that spread. The margin of 6.17 mV that seed 7 read before the repair of 9.6
+  is not restored, and the cause of the spread at ss_cold is not traced further.
+
 11.4 Capacitor strap
   XCR at 40 um left a 0.07 um gap between the TopMetal1 strap of its top plate and the
   PCell's plate, whose inset grows at some sizes, so LVS found NR open and DRC a notch.
@@ -788,3 +796,34 @@ the five extracted cells (run P1). Figures are in dB at 1 kHz, 100 kHz and 1 MHz
   ff_hot in a shifter whose input is high. The range network's and the conveyor's own
   benches then found no operating point at ss_cold, because the path's inner nodes carry
   only fA there, and their configurations now set rshunt as the whole circuit's do.
+
+  Run L1 (make pd_levels on the drawn cells at the locked corners) read under 0.001 mV
+  in every range with VDDD present, and under 0.001 mV at ff_hot with VDDD absent. With
+  VDDD absent at tt and ss_cold the only node over 10 mV is the input inverter's output AB
+  in each shifter, whose own supply is then at 0 V: it lies between -0.11 and +0.07 V at
+  tt (183 mV) and between -0.28 and +0.20 V at ss_cold (481 mV), under the threshold of
+  the latch device that it drives. Every latch node stayed within 10 mV.
+
+  Run S9 read 6.76 nA of power-down current at ss_cold in the model bench's deck, the
+  worse of VDDD on and VDDD absent, where run S7 had read 486 uA.
+
+11.6 Sign-off time
+  Run S8 took 4761 s. The model bench ran its decks one after another, 1667 s at ss_cold,
+  and the wake bench's transients ran at the simulator's own step. The model bench now
+  runs four decks at a time and its conveyor wake deck stops at 3 us, where both
+  polarities have settled to 1e-5 of full scale. The wake bench keeps its step under 4 ns,
+  which halved a run at ss_cold and left t_wake at 0.967 us. The ratio's 30 mismatch
+  samples and the power-down levels are records outside CI (make spread, make pd_levels).
+  The model bench is listed first in signoff/rastia.toml, but the sign-off tool starts
+  the benches in the order of their rows, and the model's row stands late in the locked
+  file, so it started 843 s into run S9.
+
+  Run S9 took 4272 s in all: 3895 s in the whole circuit's spec stage and 133 s in its
+  faults, and 44, 61, 52, 30 and 25 s for the bias, buffer, conveyor, level shifter and
+  range network configurations. The model bench took 801 s at ss_cold, against 215 s for
+  the longest ac run there. The times of every run of the whole circuit add up to about
+  9.8 hours, measured while eight or more runs shared the 8 cores, so the stage is bound
+  by the cores and not by one long run. The longest single runs are the auto-ranging
+  co-simulations (795 s), which the tool starts last, and the startup runs (537 s at
+  ff_hot). The 30-minute aim is not reached.
+

@@ -233,7 +233,8 @@ README.
      - Offset of the 500 kOhm range with mirror and sources near gm/I of 12 per volt
      - high
      - Own mirror pair MN4L and MN5L (7u/28u stacks) and sources XPGL, XPAL, XPZL (two
-       60u/5u devices in series each, W/L 6, design notes 10.14) on their own bias line,
+       60u/5u devices in series each, W/L 6, design notes 10.14, and 81u/5u since
+       design notes 11.2) on their own bias line,
        with MDL switched with them
      - offset bench, 30 samples a corner, run S8: offset_500k 6.07 mV sigma at tt, met.
        The row samples at tt only; edited extracted decks at ss_cold outside the run read
@@ -257,7 +258,68 @@ README.
        met, with thresholds of 640 and 46 codes (design notes 10.9). With 558 and 40 codes
        run S6 took one step at ss_cold
 
-6 Smaller findings
+6 Review of the landing of every drawn cell
+============================================
+
+The landing of every drawn cell was reviewed from a clean-clone rerun of ``.ci/run``, the
+netlists, layouts, curves and documents, and cases outside the benches. The faults found,
+their fixes and what covers them are listed in the following table. Run S9 is the whole
+sign-off of all six configurations after these repairs, named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover and result
+   * - F10
+     - doc/crossings.rst did not parse: the corner table ran into the next heading, its
+       closing rule was lost and a stray fragment stood before the limit cases
+     - medium
+     - The document rewritten from run X4, and a unit test that parses every document
+       under doc/ with docutils and fails on any warning or error
+     - tests/test_docs.py in ``make test``, run S9: every document parses with no
+       warning; a broken document in the test itself is caught
+   * - F11
+     - Supply rejection under mismatch: ten samples at ss_cold read psrr_100k from -40.5
+       to -39.5 dB in the 50 kOhm range
+     - high
+     - The copy of the Miller branch at 40 um with XCRL switched in for the 500 kOhm
+       range, and the 500 kOhm sources at W/L 8.1 (design notes 11.1 and 11.2); rows
+       psrr_1k_mc and psrr_100k_mc on ten samples at ss_cold in every range
+     - psrr bench, run S9: psrr_1k_mc and psrr_100k_mc hold in every sample of the 50 and 5 kOhm ranges (worst -45.7 and -45.3 dB, -45.8 and -43.2 dB) and psrr_1k_mc in the 500 kOhm range (-42.2 dB); psrr_100k_mc misses in the 500 kOhm range (-22.4 dB) and stands in signoff/pending with psrr_100k and psrr_1m there. At nominal devices the 50 and 5 kOhm rows keep at least 4.1 dB (psrr_100k in the 5 kOhm range at ss_cold) and psrr_1k in the 500 kOhm range 2.5 dB
+   * - F12
+     - CI time: 3763 s in the review's rerun, with the model bench running its twenty decks
+       one at a time for 36 minutes at ss_cold
+     - medium
+     - The model bench runs its decks side by side (four at a time) and is listed first;
+       the conveyor's wake deck stops at 3 us, the wake bench steps at 4 ns at most; the
+       ratio's mismatch spread and the power-down levels are records outside CI (make
+       spread, make pd_levels); make sim runs its benches in one call
+     - Run S9: 4272 s of wall time on 8 cores in all, 4028 s of it in the whole circuit (3895 s spec, 133 s faults) and 44, 61, 52, 30 and 25 s in the bias, buffer, conveyor, level shifter and range network configurations; the model bench took 801 s at ss_cold against 215 s for the longest ac run there. The 30-minute aim is not reached (design notes 11.6)
+   * - F13
+     - Offset margin: offset_sigma with seed 7 read 8.13 mV at ss_cold, against 6.17 mV
+       before the supply-rejection repair
+     - medium
+     - Not cured. XPZC at four times its area moved every sample by about -0.4 mV and left
+       the spread as it was (design notes 11.3)
+     - offset bench, run S9 with the project's seed: offset_sigma 4.53, 7.06 and 2.87 mV at tt, ss_cold and ff_hot, offset_500k 6.50 mV at tt, all met; with seed 7 (``signoff sim
+       signoff/rastia.toml offset --seed 7`` on commit f1d99b0, run O7): 6.00, 8.95 and
+       4.12 mV at tt, ss_cold and ff_hot, and offset_500k 5.27 mV at tt
+   * - F14
+     - A false start from power-down: EN low, 5 kOhm range, ss_cold, 100 uA drawn out of
+       IIN, Z at -26 V and the transient stopped
+     - medium
+     - Every inner node held at a defined level in power-down by small switches, and the
+       level shifters reset with VDDD absent (design notes 11.5)
+     - wake_5k row, run S9: 0.903 us worst at ss_cold from -FS, met at every corner from both signs; run L1 (make pd_levels): every node within 0.001 mV
+       from both rails with VDDD present; with VDDD absent only the shifters' AB nodes,
+       whose supply is then 0 V, spread 183 and 481 mV at tt and ss_cold
+
+7 Smaller findings
 ==================
 
 The wake-up items were budgeted at 2.4 us. The first landing measured 2.81 us at ss_cold
@@ -281,3 +343,7 @@ took 5870 s while ``make crossings`` ran beside it, and failed on the rerange ro
 wall time on 8 cores with nothing else running, 4388 s of it in the whole circuit's spec
 stage.
 
+Run S9 (``.ci/run`` in a fresh clone after the repairs of design notes 11) took 4272 s of
+wall time on 8 cores with a few power-down level runs beside it for its first minutes, 3895
+s of it in the whole circuit's spec stage. Design notes 11.6 give the time of each
+configuration.

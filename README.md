@@ -46,12 +46,13 @@ the landings in `doc/design_review.rst`, and the crossings and limit cases in
 
 ## 2 Results
 
-Every figure below comes from run S8: `.ci/run` in a fresh clone with an empty HOME, which
+Every figure below comes from run S9: `.ci/run` in a fresh clone with an empty HOME, which
 runs `make test`, so `signoff run` on `signoff/rastia.toml` and on the five cell
 configurations (`signoff/rastia_ccii.toml`, `rastia_bias.toml`, `rastia_range.toml`,
 `rastia_buf.toml` and `rastia_ls.toml`), whole, on the circuits, layouts and controller as
 committed with this table, at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V,
-85 C), with 30 fixed-seed mismatch samples for the offset and ratio rows. Every cell is
+85 C), with 30 fixed-seed mismatch samples for the offset rows and 10 at ss_cold for the
+supply-rejection rows marked mc. The ratio's spread is a record outside CI, from run S8. Every cell is
 drawn, so every whole-circuit row simulates the five extracted cells (Magic, capacitance
 only, drawn junction areas) with estimated loads on the routes between them, and `signoff
 run` prints each of those rows as plain "met". The whole circuit ended in `SIGNOFF OPEN`,
@@ -62,60 +63,63 @@ netlist behind it and the status as `signoff run` prints it.
 | Row               | Limit            | Worst            | Where                        | Netlist            | Status |
 |-------------------|------------------|------------------|------------------------------|--------------------|--------|
 | zin               | <= 100 Ohm       | 59.3 Ohm         | ss_cold, 50 kOhm range       | five extracted cells | met  |
-| bw_50k            | >= 1 MHz         | 3.24 MHz         | ss_cold                      | five extracted cells | met  |
+| bw_50k            | >= 1 MHz         | 3.23 MHz         | ss_cold                      | five extracted cells | met  |
 | inl               | <= 0.5 %FS       | 0.051 %FS        | ff_hot, 5 kOhm range         | five extracted cells | met  |
-| wakeup            | <= 3 us          | 0.967 us         | ss_cold, I_IN = 10 uA        | five extracted cells | met  |
+| wakeup            | <= 3 us          | 0.937 us         | ss_cold, I_IN = 10 uA        | five extracted cells | met  |
 | idd_active        | <= 800 uA        | 710 uA           | tt, 5 kOhm range             | five extracted cells | met  |
-| idd_pd            | <= 100 nA        | 15.1 nA          | ff_hot                       | five extracted cells | met  |
-| offset_sigma      | <= 10 mV         | 7.81 mV          | ss_cold (4.91 mV at tt)      | five extracted cells | met  |
+| idd_pd            | <= 100 nA        | 16.0 nA          | ff_hot                       | five extracted cells | met  |
+| offset_sigma      | <= 10 mV         | 7.06 mV          | ss_cold (4.53 mV at tt)      | five extracted cells | met  |
 | transfer_tt       | <= 3 %FS         | 0.80 %FS         | tt, 5 kOhm range             | five extracted cells | met  |
 | rt_50k            | 31 to 76 kOhm    | 32.8 to 72.6     | ff_hot to ss_cold            | five extracted cells | met  |
 | rt_5k             | 4.3 to 5.8 kOhm  | 4.54 to 5.43     | ff_hot to ss_cold            | five extracted cells | met  |
-| pm_conveyor       | >= 45 deg        | 64.4 deg         | ff_hot, 20 pF, 50 kOhm       | five extracted cells | met  |
-| pm_buffer         | >= 45 deg        | 53.6 deg         | ff_hot                       | five extracted cells | met  |
-| startup           | <= 10 us         | 1.07 us          | ss_cold, 50 kOhm range       | five extracted cells | met  |
-| model_bw          | <= 10 %          | 4.68 %           | tt                           | model              | met    |
+| pm_conveyor       | >= 45 deg        | 63.4 deg         | ff_hot, 20 pF, 50 kOhm       | five extracted cells | met  |
+| pm_buffer         | >= 45 deg        | 53.5 deg         | ff_hot                       | five extracted cells | met  |
+| startup           | <= 10 us         | 0.66 us          | ss_cold, 5 kOhm range        | five extracted cells | met  |
+| model_bw          | <= 10 %          | 5.08 %           | tt                           | model              | met    |
 | logic_bench       | 0 failures       | 0                | random and edge cases, seed 7 | RTL               | met    |
 | logic_reset       | 0 unknowns       | 0                | reset with unknown inputs    | RTL                | met    |
 | logic_route       | 0 violations     | 0                | stock OpenROAD flow          | routed             | met    |
 | logic_setup       | >= 0 ns          | 35.7 ns          | slow corner, 5% derate       | routed             | met    |
 | logic_hold        | >= 0 ns          | 0.180 ns         | fast corner, 5% derate       | routed             | met    |
 | noise             | <= 8 pA/rtHz     | 3.52 pA/rtHz     | ff_hot, a .noise estimate    | five extracted cells | met (stretch) |
-| bw_5k             | >= 5 MHz         | 13.9 MHz         | ss_cold                      | five extracted cells | met (stretch) |
-| burst (own row)   | <= 1 %FS         | 0.0004 %FS       | ff_hot, 50 kOhm range        | five extracted cells | met  |
-| psrr_1k (own row) | <= -40 dB        | -41.7 dB         | ss_cold, 500 kOhm range (-46.3 dB in 50 kOhm) | five extracted cells | met |
-| psrr_100k (own row) | <= -40 dB      | -22.4 dB         | ss_cold, 500 kOhm range (-41.2 dB in 50 kOhm) | five extracted cells | missed, pending |
-| psrr_1m (own row) | <= -20 dB        | +1.3 dB          | ff_hot, 500 kOhm range (-24.1 dB in 50 kOhm) | five extracted cells | missed, pending |
-| zin_500k (own row) | <= 1000 Ohm     | 1082 Ohm         | ff_hot (1005 Ohm at tt)      | five extracted cells | missed, pending |
-| bw_500k (own row) | >= 0.15 MHz      | 0.302 MHz        | ss_cold                      | five extracted cells | met  |
+| bw_5k             | >= 5 MHz         | 14.0 MHz         | ss_cold                      | five extracted cells | met (stretch) |
+| burst (own row)   | <= 1 %FS         | 0.0012 %FS       | ff_hot, 50 kOhm range        | five extracted cells | met  |
+| psrr_1k (own row) | <= -40 dB        | -42.5 dB         | ss_cold, 500 kOhm range (-46.3 dB in 50 kOhm) | five extracted cells | met |
+| psrr_100k (own row) | <= -40 dB      | -22.9 dB         | ss_cold, 500 kOhm range (-46.0 dB in 50 kOhm) | five extracted cells | missed, pending |
+| psrr_1k_mc (own row) | <= -40 dB     | -42.2 dB         | ss_cold, 10 samples, 500 kOhm range (-45.7 dB in 50 kOhm) | five extracted cells | met |
+| psrr_100k_mc (own row) | <= -40 dB   | -22.4 dB         | ss_cold, 10 samples, 500 kOhm range (-45.3 dB in 50 kOhm) | five extracted cells | missed, pending |
+| psrr_1m (own row) | <= -20 dB        | +1.3 dB          | ff_hot, 500 kOhm range (-26.0 dB in 50 kOhm) | five extracted cells | missed, pending |
+| zin_500k (own row) | <= 1000 Ohm     | 1083 Ohm         | ff_hot (1007 Ohm at tt)      | five extracted cells | missed, pending |
+| bw_500k (own row) | >= 0.15 MHz      | 0.303 MHz        | ss_cold                      | five extracted cells | met  |
 | inl_500k (own row) | <= 0.5 %FS      | 0.039 %FS        | ff_hot                       | five extracted cells | met  |
 | rt_500k (own row) | 310 to 760 kOhm  | 328 to 727       | ff_hot to ss_cold            | five extracted cells | met  |
-| ratio_500k (own row) | <= 0.5 %      | 0.072 %          | ss_cold, nominal devices     | five extracted cells | met |
-| ratio_500k_spread (own row) | <= 0.5 % sigma | 0.544 %   | tt, 30 samples               | five extracted cells | missed (stretch), pending |
-| offset_500k (own row) | <= 10 mV     | 6.07 mV          | tt, 30 samples               | five extracted cells | met  |
-| pm_500k (own row) | >= 45 deg        | 52.9 deg         | ff_hot, 20 pF                | five extracted cells | met  |
-| wake_500k (own row) | <= 8 us        | 7.23 us          | ss_cold, +1 uA (4.52 us at tt) | five extracted cells | met |
-| rerange (own row) | <= 3 us          | 2.965 us         | ss_cold, 20 pF, 500 to 50 kOhm | five extracted cells | met |
-| rerange_500k (own row) | <= 8 us     | 3.56 us          | ss_cold, 20 pF               | five extracted cells | met  |
+| ratio_500k (own row) | <= 0.5 %      | 0.073 %          | ss_cold, nominal devices     | five extracted cells | met |
+| ratio_500k_spread (own row) | <= 0.5 % sigma | 0.544 % | tt, 30 samples, run S8, a record outside CI (`make spread`) | five extracted cells | missed (stretch), pending |
+| offset_500k (own row) | <= 10 mV     | 6.50 mV          | tt, 30 samples               | five extracted cells | met  |
+| pm_500k (own row) | >= 45 deg        | 52.8 deg         | ff_hot, 20 pF                | five extracted cells | met  |
+| wake_500k (own row) | <= 8 us        | 7.39 us          | ss_cold, +1 uA (4.60 us at tt) | five extracted cells | met |
+| wake_5k (own row) | <= 3 us          | 0.903 us         | ss_cold, -100 uA (0.453 us at tt) | five extracted cells | met |
+| rerange (own row) | <= 3 us          | 2.939 us         | ss_cold, 20 pF, 500 to 50 kOhm | five extracted cells | met |
+| rerange_500k (own row) | <= 8 us     | 3.55 us          | ff_hot, 20 pF                | five extracted cells | met  |
 | autorange (own row) | <= 1 %FS       | 0.0002 %FS       | every corner, both cases     | five extracted cells | met  |
 | autorange_steps (own row) | >= 2     | 2                | every corner, both cases     | five extracted cells | met  |
-| noise_500k (own row) | <= 1.5 pA/rtHz | 1.18 pA/rtHz   | ff_hot, a .noise estimate    | five extracted cells | met (stretch) |
+| noise_500k (own row) | <= 1.5 pA/rtHz | 1.22 pA/rtHz   | ff_hot, a .noise estimate    | five extracted cells | met (stretch) |
 | ccii_zin          | <= 100 Ohm       | 59.3 Ohm         | ss_cold, conveyor alone      | extracted cell     | met    |
-| bias_settle       | <= 1.0 us        | 0.55 us          | ss_cold, 5 kOhm range        | extracted cell     | met    |
+| bias_settle       | <= 1.0 us        | 0.54 us          | ss_cold, 5 kOhm range        | extracted cell     | met    |
 | range_bw          | >= 2.0 MHz       | 4.46 MHz         | ss_cold                      | extracted cell     | met    |
-| buf_pm            | >= 45 deg        | 53.5 deg         | ff_hot                       | extracted cell     | met    |
-| ls_delay          | <= 20 ns         | 6.18 ns          | ss_cold                      | extracted cell     | met    |
+| buf_pm            | >= 45 deg        | 53.4 deg         | ff_hot                       | extracted cell     | met    |
+| ls_delay          | <= 20 ns         | 6.45 ns          | ss_cold                      | extracted cell     | met    |
 
 Beside model_bw the model bench prints the 500 kOhm range's bandwidth against the
-transistors. The model reads 0.546, 0.403 and 1.029 MHz at tt, ss_cold and ff_hot against
-0.493, 0.302 and 0.961 MHz, errors of 15.0, 33.4 and 9.6 %, which no row bounds. The
+transistors. The model reads 0.551, 0.404 and 1.039 MHz at tt, ss_cold and ff_hot against
+0.497, 0.303 and 0.971 MHz, errors of 15.2, 33.2 and 9.5 %, which no row bounds. The
 power-down current is mostly conductance that the simulator adds, its minimum conductance
 (gmin) across the extracted cells' junctions and the 1 pS from every node to ground
 (rshunt) that the whole circuit's configuration sets, and it is judged as simulated.
 
-`signoff/pending` holds the rows missed in run S8, each with its figure and reason, and
+`signoff/pending` holds the rows missed in run S9, each with its figure and reason, and
 the parts not built yet (the drawn top cell and its configuration). Five planted faults
-are judged, and each was caught in run S8. The following table lists them.
+are judged, and each was caught in run S9. The following table lists them.
 
 | Fault                   | Slip                                                        | Caught by                    |
 |-------------------------|-------------------------------------------------------------|------------------------------|
@@ -133,7 +137,11 @@ the range steps with EN held, every drawn cell's own row and the limit cases of 
 recovery and a change of RANGE with EN high. Every row of the 50 and 5 kOhm ranges and
 every drawn cell's row was met at every crossing, except transfer_tt, which compares
 against nominal resistors and is not read there. The third range missed zin_500k, psrr_100k
-and psrr_1m there as at the locked corners.
+and psrr_1m there as at the locked corners. The crossings were not rerun after the repairs
+of design notes 11 (the Miller copy, the 500 kOhm sources, the power-down holds and the
+level shifters' reset path). Run L1 (`make pd_levels`, design notes 11.5) found every
+inner node within 0.001 mV of one level from both rails with VDDD present, at the locked
+corners in every range.
 
 ## 3 Drawn cells
 
@@ -150,17 +158,17 @@ latch halves of the level shifter side by side. Each cell has its own configurat
 netlist replaces the schematic in every row of the whole circuit. `rastia/rules.py`
 measures two of the kit's rules on every GDS as well, LU.b and the wide-line spacing of
 Metal1 to Metal5 and TopMetal2 (`make rules`). The cells are listed in the following table
-(run S8).
+(run S9).
 
 | Cell           | Script                   | Size (um)       | Area (um2) | Wiring   | Row         |
 |----------------|--------------------------|-----------------|------------|----------|-------------|
-| rastia_ccii    | `layout/rastia_ccii.py`  | 153.1 x 382.7   | 58,607     | 3.26 pF  | ccii_zin    |
+| rastia_ccii    | `layout/rastia_ccii.py`  | 153.1 x 395.3   | 60,536     | 3.59 pF  | ccii_zin    |
 | rastia_buf     | `layout/rastia_buf.py`   | 75.5 x 185.8    | 14,024     | 0.67 pF  | buf_pm      |
-| rastia_bias    | `layout/rastia_bias.py`  | 50.3 x 157.1    | 7,906      | 0.66 pF  | bias_settle |
+| rastia_bias    | `layout/rastia_bias.py`  | 58.5 x 166.5    | 9,740      | 0.75 pF  | bias_settle |
 | rastia_range   | `layout/rastia_range.py` | 137.3 x 43.7    | 6,005      | 0.32 pF  | range_bw    |
-| rastia_ls      | `layout/rastia_ls.py`    | 24.3 x 15.4     | 374        | 0.02 pF  | ls_delay    |
+| rastia_ls      | `layout/rastia_ls.py`    | 44.3 x 15.4     | 684        | 0.03 pF  | ls_delay    |
 
-The circuit uses three level shifters, so the cells take 87,665 um2 before the top cell's
+The circuit uses three level shifters, so the cells take 92,357 um2 before the top cell's
 routing, which is not drawn yet and is estimated in `rastia_core`.
 
 ![The five drawn cells at one scale, generated from their GDS by layout/plot.py](doc/rastia_layout.png)
@@ -203,25 +211,29 @@ the same way, with an ideal 12-bit ADC that converts VOUT at each rising edge of
 
 The tools that the project needs are the sign-off tool `signoff`, ngspice, KLayout with the
 IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog, the OpenROAD flow scripts under `FLOW_HOME`,
-and Python with numpy, scipy, pytest, klayout and matplotlib. The targets of the Makefile are
+and Python with numpy, scipy, pytest, klayout, matplotlib and docutils. The targets of the Makefile are
 listed in the following table.
 
 | Command                | What it does                                                                 |
 |------------------------|------------------------------------------------------------------------------|
-| `make sim`             | runs every bench of the whole circuit at the typical corner (`signoff sim`), and ends non-zero while a row is missed there |
+| `make sim`             | runs every bench of the whole circuit at the typical corner in one `signoff sim` call, `SIM_JOBS` runs side by side (every core unless set), and ends non-zero while a row is missed there |
 | `make layout`          | draws every cell into `build/gds/CELL.gds` from its script in `layout/`         |
 | `make rules`           | measures LU.b and the wide-line spacing on every drawn cell                    |
 | `make plot`            | writes `doc/rastia_layout.png`, the five cells at one scale, from their GDS    |
 | `make logic`           | runs the controller's burst testbench and reset test with Icarus into `build/logic`, and ends non-zero unless both report zero |
 | `make flow`            | places and routes the controller with the stock OpenROAD flow in `build/flow`, and prints its violations and derated slacks |
-| `make datasheet RUN=S8`| writes the datasheet's curves into `doc/` from the last whole sign-off run in `build/signoff/rastia`, naming it S8 |
+| `make datasheet RUN=S9`| writes the datasheet's curves into `doc/` from the last whole sign-off run in `build/signoff/rastia`, naming it S9 |
 | `make crossings`       | runs the benches and each drawn cell's row at the crossed corners, and the limit cases, into `build/crossings` |
+| `make spread`          | runs the ratio deck on 30 mismatch samples at tt, the stretch row ratio_500k_spread, into `build/crossings/spread` |
+| `make pd_levels`       | prints the spread of every inner node's power-down level when started from VDDA and from VSS, each range, VDDD present and absent, at the locked corners |
 | `make test`            | runs the unit tests, draws every cell, measures their rules, runs `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` installs the Python packages (numpy, scipy, pytest, klayout, matplotlib) and the
-Debian packages (make, patch) that these use, and calls `make test`. Run S8 took 4761 s of
-wall time on 8 cores, past the 30-minute aim and inside the 120-minute limit, most of it in
-the whole circuit's spec stage (4388 s).
+`.ci/run` installs the Python packages (numpy, scipy, pytest, klayout, matplotlib, docutils) and the
+Debian packages (make, patch) that these use, and calls `make test`. Run S9 took 4272 s of
+wall time on 8 cores, past the 30-minute aim and inside the 120-minute limit. The whole
+circuit's configuration took 4028 s of it (3895 s in its spec stage, 133 s in its faults),
+and the bias, buffer, conveyor, level shifter and range network configurations 44, 61, 52,
+30 and 25 s. Design notes 11.6 say where the time goes. @SIMTIME@
 
 The sign-off tool `signoff` judges every row of the specification at the corners in
 `signoff/rastia.limits.toml` and in the five `signoff/CELL.limits.toml` of the drawn cells,
