@@ -825,5 +825,6 @@ the five extracted cells (run P1). Figures are in dB at 1 kHz, 100 kHz and 1 MHz
   9.8 hours, measured while eight or more runs shared the 8 cores, so the stage is bound
   by the cores and not by one long run. The longest single runs are the auto-ranging
   co-simulations (795 s), which the tool starts last, and the startup runs (537 s at
-  ff_hot). The 30-minute aim is not reached.
+  ff_hot). The 30-minute aim is not reached. ``make sim``, every bench at tt in one call
+  on 8 cores, took 1839 s in the clone of run S9.
 

@@ -46,14 +46,14 @@ the landings in `doc/design_review.rst`, and the crossings and limit cases in
 
 ## 2 Results
 
-Every figure below comes from run S9: `.ci/run` in a fresh clone with an empty HOME, which
+Every figure below but the ratio's spread comes from run S9: `.ci/run` in a fresh clone with an empty HOME, which
 runs `make test`, so `signoff run` on `signoff/rastia.toml` and on the five cell
 configurations (`signoff/rastia_ccii.toml`, `rastia_bias.toml`, `rastia_range.toml`,
 `rastia_buf.toml` and `rastia_ls.toml`), whole, on the circuits, layouts and controller as
 committed with this table, at tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V,
 85 C), with 30 fixed-seed mismatch samples for the offset rows and 10 at ss_cold for the
-supply-rejection rows marked mc. The ratio's spread is a record outside CI, from run S8. Every cell is
-drawn, so every whole-circuit row simulates the five extracted cells (Magic, capacitance
+supply-rejection rows marked mc. The ratio's spread is a record outside CI (`make spread`),
+from run S8. Every cell is drawn, so every whole-circuit row simulates the five extracted cells (Magic, capacitance
 only, drawn junction areas) with estimated loads on the routes between them, and `signoff
 run` prints each of those rows as plain "met". The whole circuit ended in `SIGNOFF OPEN`,
 with exactly the rows of `signoff/pending` missed, and the five cells in `SIGNOFF PASS`.
@@ -233,7 +233,10 @@ Debian packages (make, patch) that these use, and calls `make test`. Run S9 took
 wall time on 8 cores, past the 30-minute aim and inside the 120-minute limit. The whole
 circuit's configuration took 4028 s of it (3895 s in its spec stage, 133 s in its faults),
 and the bias, buffer, conveyor, level shifter and range network configurations 44, 61, 52,
-30 and 25 s. Design notes 11.6 say where the time goes. @SIMTIME@
+30 and 25 s. Design notes 11.6 say where the time goes. `make sim` took 1839 s on 8 cores
+in the clone of run S9 with nothing else running, and ended non-zero because psrr_1m and
+zin_500k of the 500 kOhm range, both in `signoff/pending`, miss at tt too. The
+auto-ranging runs, which `signoff sim` starts last, set its end.
 
 The sign-off tool `signoff` judges every row of the specification at the corners in
 `signoff/rastia.limits.toml` and in the five `signoff/CELL.limits.toml` of the drawn cells,
