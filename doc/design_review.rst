@@ -299,7 +299,7 @@ sign-off of all six configurations after these repairs, named in the README.
        the conveyor's wake deck stops at 3 us, the wake bench steps at 4 ns at most; the
        ratio's mismatch spread and the power-down levels are records outside CI (make
        spread, make pd_levels); make sim runs its benches in one call
-     - Run S9: 4272 s of wall time on 8 cores in all, 4028 s of it in the whole circuit (3895 s spec, 133 s faults) and 44, 61, 52, 30 and 25 s in the bias, buffer, conveyor, level shifter and range network configurations; the model bench took 801 s at ss_cold against 215 s for the longest ac run there. The 30-minute aim is not reached (design notes 11.6)
+     - Run S9: 4272 s of wall time on 8 cores in all, 4028 s of it in the whole circuit (3895 s spec, 133 s faults) and 44, 61, 52, 30 and 25 s in the bias, buffer, conveyor, level shifter and range network configurations; the model bench took 801 s at ss_cold against 215 s for the longest ac run there. ``make sim`` took 1839 s. The 30-minute aim is not reached (design notes 11.6)
    * - F13
      - Offset margin: offset_sigma with seed 7 read 8.13 mV at ss_cold, against 6.17 mV
        before the supply-rejection repair
