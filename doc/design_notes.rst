@@ -811,7 +811,9 @@ the five extracted cells (run P1). Figures are in dB at 1 kHz, 100 kHz and 1 MHz
   Run S8 took 4761 s. The model bench ran its decks one after another, 1667 s at ss_cold,
   and the wake bench's transients ran at the simulator's own step. The model bench now
   runs four decks at a time and its conveyor wake deck stops at 3 us, where both
-  polarities have settled to 1e-5 of full scale. The wake bench keeps its step under 4 ns,
+  polarities have settled to 1e-5 of full scale. A 4 ns ceiling on that deck's step was
+  tried first and moved the fitted dead time of the low side by 0.5 %, so the shorter stop
+  was kept instead, which leaves the fits within 1e-6. The wake bench keeps its step under 4 ns,
   which halved a run at ss_cold and left t_wake at 0.967 us. The ratio's 30 mismatch
   samples and the power-down levels are records outside CI (make spread, make pd_levels).
   The model bench is listed first in signoff/rastia.toml, but the sign-off tool starts
