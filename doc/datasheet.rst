@@ -33,13 +33,15 @@ The main features are the following:
   in the 500 kOhm range, at every corner
 - -3 dB bandwidth of 3.2 MHz or more in the 50 kOhm range, 13.9 MHz or more in the 5 kOhm
   range and 0.30 MHz or more in the 500 kOhm range, with a 10 pF photodiode
-- nonlinearity below 0.06 %FS and untrimmed output offset sigma below 8 mV
+- nonlinearity below 0.06 %FS, and untrimmed output offset sigma below 8 mV in the
+  50 kOhm range but above 8 mV at ss_cold in the 500 kOhm range
 - the 500 kOhm range within 0.08 % of ten times the 50 kOhm range at nominal devices, with
   0.54 % sigma under mismatch
 - supply rejection of 41 dB or more up to 100 kHz and 24 dB or more at 1 MHz in the 50 and
   5 kOhm ranges
 - wake-up to 1 %FS in 1 us or less from EN in the 50 and 5 kOhm ranges and in 7.3 us or
-  less in the 500 kOhm range, and 15.1 nA or less in power-down with VDDD on
+  less in the 500 kOhm range, and 16.0 nA or less in power-down in the 50 kOhm code with
+  VDDD on
 - 710 uA active in the 5 kOhm range at 3.3 V, 27 C, 371 uA in the 50 kOhm range and
   230 uA in the 500 kOhm range, so 1.5 to 2.8 uA on average at 1 kHz in short bursts
 - a synthesisable burst controller with a wake-up and a re-range count for each range and
@@ -173,97 +175,103 @@ scale (FS) is 0.5 V, or the swing measured in the same run where that is smaller
 characteristics are listed in the following table. A row with typ alone was run at tt
 only.
 
-========================================= ============== ======= ======= ======= ========= ===
-Characteristic                            Conditions     Min     Typ     Max     Unit      Src
-========================================= ============== ======= ======= ======= ========= ===
-Transimpedance                            500 kOhm range 327.7   500.0   727.0   kOhm      E
-Transimpedance                            50 kOhm range  32.77   49.99   72.64   kOhm      E
-Transimpedance                            5 kOhm range   4.540   4.986   5.429   kOhm      E
-Ratio 500 kOhm to 10 x 50 kOhm, error     nominal        0.014   0.027   0.073   %         E
-Ratio error sigma, 30 samples             tt, run S8             0.544           %         E
-Transfer error against VMID - I*R_nominal 50 kOhm range          0.18            %FS       E
-Transfer error against VMID - I*R_nominal 5 kOhm range           0.80            %FS       E
-Transfer nonlinearity                     500 kOhm range 0.008   0.008   0.039   %FS       E
-Transfer nonlinearity                     50 kOhm range  0.017   0.017   0.050   %FS       E
-Transfer nonlinearity                     5 kOhm range   0.015   0.017   0.051   %FS       E
-Transfer nonlinearity, model              50 kOhm range  0.014   0.014   0.039   %FS       M
-Transfer nonlinearity, model              5 kOhm range   0.028   0.028   0.048   %FS       M
-Output offset sigma, 30 samples           500 kOhm, 0 A          6.50            mV        E
-Output offset sigma, 30 samples           50 kOhm, 0 A   2.87    4.53    7.06    mV        E
-Input impedance at 100 kHz                500 kOhm range 859     1007    1083    Ohm       E
-Input impedance at 100 kHz                50 kOhm range  57.26   59.05   59.34   Ohm       E
-Input impedance at 100 kHz                5 kOhm range   6.62    7.09    7.59    Ohm       E
-Input impedance at 100 kHz, conveyor      50 kOhm range  57.25   59.05   59.34   Ohm       C
--3 dB bandwidth                           500 kOhm range 0.303   0.497   0.971   MHz       E
--3 dB bandwidth                           50 kOhm range  3.23    5.53    8.41    MHz       E
--3 dB bandwidth                           5 kOhm range   13.96   17.67   17.86   MHz       E
--3 dB bandwidth, 1 pF source              50 kOhm range  2.74    4.19    7.33    MHz       E
--3 dB bandwidth, 20 pF source             50 kOhm range  3.68    5.34    6.35    MHz       E
--3 dB bandwidth, current into Z           50 kOhm range  4.46    6.78    10.56   MHz       C
-Model against transistors, bandwidth      50 kOhm range  1.04    5.08    5.08    %         M
-Model against transistors, bandwidth      500 kOhm range 9.5     15.2    33.2    %         M
-Conveyor loop phase margin                1 and 20 pF    63.4    75.6    102.7   deg       E
-Conveyor loop phase margin                500 kOhm range 52.8    67.5    105.4   deg       E
-Buffer loop phase margin                  5 pF load      53.5    61.1    68.5    deg       E
-Buffer loop phase margin, buffer alone    5 pF load      53.4    60.9    68.2    deg       C
-Supply rejection VOUT/VDDA at 1 kHz       500 kOhm range -72.6   -61.3   -42.5   dB        E
-Supply rejection VOUT/VDDA at 1 kHz       50 kOhm range  -70.1   -70.1   -46.3   dB        E
-Supply rejection VOUT/VDDA at 1 kHz       5 kOhm range   -51.2   -50.4   -49.8   dB        E
-Supply rejection VOUT/VDDA at 100 kHz     500 kOhm range -52.2   -52.2   -22.9   dB        E
-Supply rejection VOUT/VDDA at 100 kHz     50 kOhm range  -53.0   -52.5   -46.0   dB        E
-Supply rejection VOUT/VDDA at 100 kHz     5 kOhm range   -46.7   -45.5   -44.1   dB        E
-Supply rejection at 1 kHz, worst sample   500 kOhm, mc                   -42.2   dB        E
-Supply rejection at 1 kHz, worst sample   50 kOhm, mc                    -45.7   dB        E
-Supply rejection at 1 kHz, worst sample   5 kOhm, mc                     -45.8   dB        E
-Supply rejection at 100 kHz, worst sample 500 kOhm, mc                   -22.4   dB        E
-Supply rejection at 100 kHz, worst sample 50 kOhm, mc                    -45.3   dB        E
-Supply rejection at 100 kHz, worst sample 5 kOhm, mc                     -43.2   dB        E
-Supply rejection VOUT/VDDA at 1 MHz       500 kOhm range -9.5    -9.5    +1.3    dB        E
-Supply rejection VOUT/VDDA at 1 MHz       50 kOhm range  -35.8   -26.2   -26.0   dB        E
-Supply rejection VOUT/VDDA at 1 MHz       5 kOhm range   -28.1   -26.3   -24.7   dB        E
-Input current noise at 100 kHz            500 kOhm range 1.08    1.16    1.22    pA/rtHz   E
-Input current noise at 100 kHz            50 kOhm range  2.96    3.23    3.52    pA/rtHz   E
-Noise-limited resolution                  500 kOhm range 10.4    11.0    11.4    bits      M
-Noise-limited resolution                  50 kOhm range  10.8    11.2    11.7    bits      M
-Noise-limited resolution                  5 kOhm range   11.8    12.0    12.3    bits      M
-Wake-up from EN to 1 %FS                  500 kOhm, +-FS 3.30    4.60    7.39    us        E
-Wake-up from EN to 1 %FS                  50 kOhm, +-FS  0.353   0.575   0.937   us        E
-Wake-up from EN to 1 %FS                  5 kOhm, +-FS   0.287   0.453   0.903   us        E
-Range step with EN high to 1 %FS          into 50 or 5k  0.247   2.387   2.939   us        E
-Range step with EN high to 1 %FS          50 to 500 kOhm 1.85    3.14    3.55    us        E
-Bias settling from EN to 1 %              both ranges    0.441   0.510   0.545   us        C
-Level shifter delay, both edges           EN's loads     4.65    5.22    6.45    ns        C
-Start-up from a supply ramp, EN high      full scale     0.02    0.15    0.66    us        E
-VOUT error at READY, default counts       50, 5 kOhm     0.000   0.000   0.0012  %FS       E
-VOUT error at the last READY, auto mode   two cases      0.000   0.0002  0.0002  %FS       E
-Active supply current                     5 kOhm range   649     710     763     uA        E
-Active supply current                     50 kOhm range  371     371     375     uA        M
-Active supply current                     500 kOhm range 229     230     233     uA        E
-Power-down current                        EN low         6.76    7.57    16.0    nA        E
-========================================= ============== ======= ======= ======= ========= ===
+========================================= ==================== ======= ======= ======= ========= ===
+Characteristic                            Conditions           Min     Typ     Max     Unit      Src
+========================================= ==================== ======= ======= ======= ========= ===
+Transimpedance                            500 kOhm range       327.7   500.0   727.0   kOhm      E
+Transimpedance                            50 kOhm range        32.77   49.99   72.64   kOhm      E
+Transimpedance                            5 kOhm range         4.540   4.986   5.429   kOhm      E
+Ratio 500 kOhm to 10 x 50 kOhm, error     nominal              0.014   0.027   0.073   %         E
+Ratio error sigma, 30 samples             tt, run S8                   0.544           %         E
+Transfer error against VMID - I*R_nominal 50 kOhm range                0.18            %FS       E
+Transfer error against VMID - I*R_nominal 5 kOhm range                 0.80            %FS       E
+Transfer nonlinearity                     500 kOhm range       0.008   0.008   0.039   %FS       E
+Transfer nonlinearity                     50 kOhm range        0.017   0.017   0.050   %FS       E
+Transfer nonlinearity                     5 kOhm range         0.015   0.017   0.051   %FS       E
+Transfer nonlinearity, model              50 kOhm range        0.014   0.014   0.039   %FS       M
+Transfer nonlinearity, model              5 kOhm range         0.028   0.028   0.048   %FS       M
+Output offset sigma, 30 samples           500 kOhm, 0 A                6.50            mV        E
+Output offset sigma, 30 samples           50 kOhm, 0 A         2.87    4.53    7.06    mV        E
+Input impedance at 100 kHz                500 kOhm range       859     1007    1083    Ohm       E
+Input impedance at 100 kHz                50 kOhm range        57.26   59.05   59.34   Ohm       E
+Input impedance at 100 kHz                5 kOhm range         6.62    7.09    7.59    Ohm       E
+Input impedance at 100 kHz, conveyor      50 kOhm range        57.25   59.05   59.34   Ohm       C
+-3 dB bandwidth                           500 kOhm range       0.303   0.497   0.971   MHz       E
+-3 dB bandwidth                           50 kOhm range        3.23    5.53    8.41    MHz       E
+-3 dB bandwidth                           5 kOhm range         13.96   17.67   17.86   MHz       E
+-3 dB bandwidth, 1 pF source              50 kOhm range        2.74    4.19    7.33    MHz       E
+-3 dB bandwidth, 20 pF source             50 kOhm range        3.68    5.34    6.35    MHz       E
+-3 dB bandwidth, current into Z           50 kOhm range        4.46    6.78    10.56   MHz       C
+Model against transistors, bandwidth      50 kOhm range        1.04    5.08    5.08    %         M
+Model against transistors, bandwidth      500 kOhm range       9.5     15.2    33.2    %         M
+Conveyor loop phase margin                1 and 20 pF          63.4    75.6    102.7   deg       E
+Conveyor loop phase margin                500 kOhm range       52.8    67.5    105.4   deg       E
+Buffer loop phase margin                  5 pF load            53.5    61.1    68.5    deg       E
+Buffer loop phase margin, buffer alone    5 pF load            53.4    60.9    68.2    deg       C
+Supply rejection VOUT/VDDA at 1 kHz       500 kOhm range       -72.6   -61.3   -42.5   dB        E
+Supply rejection VOUT/VDDA at 1 kHz       50 kOhm range        -70.1   -70.1   -46.3   dB        E
+Supply rejection VOUT/VDDA at 1 kHz       5 kOhm range         -51.2   -50.4   -49.8   dB        E
+Supply rejection VOUT/VDDA at 100 kHz     500 kOhm range       -52.2   -52.2   -22.9   dB        E
+Supply rejection VOUT/VDDA at 100 kHz     50 kOhm range        -53.0   -52.5   -46.0   dB        E
+Supply rejection VOUT/VDDA at 100 kHz     5 kOhm range         -46.7   -45.5   -44.1   dB        E
+Supply rejection at 1 kHz, worst sample   500 kOhm, mc                         -42.2   dB        E
+Supply rejection at 1 kHz, worst sample   50 kOhm, mc                          -45.7   dB        E
+Supply rejection at 1 kHz, worst sample   5 kOhm, mc                           -45.8   dB        E
+Supply rejection at 100 kHz, worst sample 500 kOhm, mc                         -22.4   dB        E
+Supply rejection at 100 kHz, worst sample 50 kOhm, mc                          -45.3   dB        E
+Supply rejection at 100 kHz, worst sample 5 kOhm, mc                           -43.2   dB        E
+Supply rejection VOUT/VDDA at 1 MHz       500 kOhm range       -9.5    -9.5    +1.3    dB        E
+Supply rejection VOUT/VDDA at 1 MHz       50 kOhm range        -35.8   -26.2   -26.0   dB        E
+Supply rejection VOUT/VDDA at 1 MHz       5 kOhm range         -28.1   -26.3   -24.7   dB        E
+Input current noise at 100 kHz            500 kOhm range       1.08    1.16    1.22    pA/rtHz   E
+Input current noise at 100 kHz            50 kOhm range        2.96    3.23    3.52    pA/rtHz   E
+Noise-limited resolution                  500 kOhm range       10.4    11.0    11.4    bits      M
+Noise-limited resolution                  50 kOhm range        10.8    11.2    11.7    bits      M
+Noise-limited resolution                  5 kOhm range         11.8    12.0    12.3    bits      M
+Wake-up from EN to 1 %FS                  500 kOhm, +-FS       3.30    4.60    7.39    us        E
+Wake-up from EN to 1 %FS                  50 kOhm, +-FS        0.353   0.575   0.937   us        E
+Wake-up from EN to 1 %FS                  5 kOhm, +-FS         0.287   0.453   0.903   us        E
+Range step with EN high to 1 %FS          into 50 or 5k        0.247   2.387   2.939   us        E
+Range step with EN high to 1 %FS          50 to 500 kOhm       1.85    3.14    3.55    us        E
+Bias settling from EN to 1 %              both ranges          0.441   0.510   0.545   us        C
+Level shifter delay, both edges           EN's loads           4.65    5.22    6.45    ns        C
+Start-up from a supply ramp, EN high      10 us VDDA ramp, FS  0.02    0.15    0.66    us        E
+VOUT error at READY, default counts       50, 5 kOhm           0.000   0.000   0.0012  %FS       E
+VOUT error at the last READY, auto mode   two cases            0.000   0.0002  0.0002  %FS       E
+Active supply current                     5 kOhm range         649     710     763     uA        E
+Active supply current                     50 kOhm range        371     371     375     uA        M
+Active supply current                     500 kOhm range       229     230     233     uA        E
+Power-down current                        EN low, 50 kOhm code 6.76    7.57    16.0    nA        E
+========================================= ==================== ======= ======= ======= ========= ===
 
 The noise figures are .noise estimates of the circuit's small-signal noise at the
 operating point, because ngspice has no periodic noise analysis. The resolution is log2 of
 the full-scale range 2 I_FS over the rms input noise from one over the range's wake-up
 count to pi/2 times the model's bandwidth (8.24, 25.8 and 0.87 MHz at tt). The active
 current in the 5 and 500 kOhm ranges at ss_cold and ff_hot and the power-down current at
-tt and ss_cold are the transistor runs of the model bench. The power-down current of the
-extracted netlists is almost all conductance that the simulator adds: ngspice's minimum
-conductance across their junctions and the 1 pS from every node to ground (rshunt) that
-the whole circuit's configuration sets. The supply rejection is taken with the ripple on
-VDDA, EN high and zero input. The rows marked C are the drawn cells' own rows: the X
-impedance of the conveyor alone, the bandwidth from a current into Z through the range
-network and buffer, the buffer's loop alone, the settling of a conveyor source unit on VBP
-after EN and the reference step together, and the level shifter's later output past half
-of VDDA. The 500 kOhm rows of input impedance and of supply rejection at 100 kHz and
-1 MHz miss the project's own limits and stand in signoff/pending, as does the stretch row
-of the ratio's spread.
+tt and ss_cold are the transistor runs of the model bench. At tt and ss_cold the
+power-down current of the extracted netlists is almost all conductance that the simulator
+adds: ngspice's minimum conductance across their junctions and the 1 pS from every node to
+ground (rshunt) that the whole circuit's configuration sets. At ff_hot much of it is the
+devices' own leakage, which grows with temperature. The supply rejection is taken with the
+ripple on VDDA, EN high and zero input. The start-up row ramps VDDA from 0 V in 10 us with
+light at full scale. It is timed from the end of the ramp, or from EN where VDDD and EN
+rise after VDDA, and the photodiode is then already charged to VMID. A faster ramp takes
+longer, because the photodiode then charges to VMID after it with VOUT at its rail. The
+rows marked C are the drawn cells' own rows: the X impedance of the conveyor alone, the
+bandwidth from a current into Z through the range network and buffer, the buffer's loop
+alone, the settling of a conveyor source unit on VBP after EN and the reference step
+together, and the level shifter's later output past half of VDDA. The 500 kOhm rows of
+input impedance and of supply rejection at 100 kHz and 1 MHz miss the project's own limits
+and stand in signoff/pending, as does the stretch row of the ratio's spread.
 
 Every inner node is held at a defined level while EN is low, and with VDDD absent each
 level shifter has only its reset state, which leaves the circuit in the 50 kOhm range.
 Run S9 read the power-down current with VDDD absent no higher than with VDDD on at every
-corner (6.76 nA at ss_cold). The rows marked mc are the worst of ten fixed-seed mismatch
-samples at ss_cold.
+corner (6.76 nA at ss_cold). The power-down row is taken with RANGE and RANGE1 low, the
+50 kOhm code. The controller keeps range_q through power-down, so the other codes are
+ordinary there, and at ff_hot the 5 and 500 kOhm codes draw more than that row. The rows
+marked mc are the worst of ten fixed-seed mismatch samples at ss_cold.
 
 The controller's figures are listed in the following table (run S9, source R).
 
@@ -315,7 +323,10 @@ made. The range of the last sample is range_q.
 A step out of the 500 kOhm range with light beyond that range's full scale starts with X
 held about one threshold below VMID by the catch clamp, and the step into 50 kOhm is the
 slowest of the steps into the two low ranges. The default re-range counts equal the limits
-of the rows rerange (3 us) and rerange_500k (8 us).
+of the rows rerange (3 us) and rerange_500k (8 us), so at nominal devices the default
+50 kOhm count covers that step. Under mismatch at ss_cold with a 20 pF photodiode the step
+was seen to take longer than the count, and READY rose with VOUT still outside the 1 %FS
+band. Such a source at the cold end needs a longer rerange_cycles_50k.
 
 5.2 Thresholds
 --------------

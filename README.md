@@ -67,14 +67,14 @@ netlist behind it and the status as `signoff run` prints it.
 | inl               | <= 0.5 %FS       | 0.051 %FS        | ff_hot, 5 kOhm range         | five extracted cells | met  |
 | wakeup            | <= 3 us          | 0.937 us         | ss_cold, I_IN = 10 uA        | five extracted cells | met  |
 | idd_active        | <= 800 uA        | 710 uA           | tt, 5 kOhm range             | five extracted cells | met  |
-| idd_pd            | <= 100 nA        | 16.0 nA          | ff_hot                       | five extracted cells | met  |
+| idd_pd            | <= 100 nA        | 16.0 nA          | ff_hot, 50 kOhm code (RANGE and RANGE1 low) | five extracted cells | met  |
 | offset_sigma      | <= 10 mV         | 7.06 mV          | ss_cold (4.53 mV at tt)      | five extracted cells | met  |
 | transfer_tt       | <= 3 %FS         | 0.80 %FS         | tt, 5 kOhm range             | five extracted cells | met  |
 | rt_50k            | 31 to 76 kOhm    | 32.8 to 72.6     | ff_hot to ss_cold            | five extracted cells | met  |
 | rt_5k             | 4.3 to 5.8 kOhm  | 4.54 to 5.43     | ff_hot to ss_cold            | five extracted cells | met  |
 | pm_conveyor       | >= 45 deg        | 63.4 deg         | ff_hot, 20 pF, 50 kOhm       | five extracted cells | met  |
 | pm_buffer         | >= 45 deg        | 53.5 deg         | ff_hot                       | five extracted cells | met  |
-| startup           | <= 10 us         | 0.66 us          | ss_cold, 5 kOhm range        | five extracted cells | met  |
+| startup           | <= 10 us         | 0.66 us          | ss_cold, 5 kOhm range, 10 us VDDA ramp | five extracted cells | met  |
 | model_bw          | <= 10 %          | 5.08 %           | tt                           | model              | met    |
 | logic_bench       | 0 failures       | 0                | random and edge cases, seed 7 | RTL               | met    |
 | logic_reset       | 0 unknowns       | 0                | reset with unknown inputs    | RTL                | met    |
@@ -112,10 +112,11 @@ netlist behind it and the status as `signoff run` prints it.
 
 Beside model_bw the model bench prints the 500 kOhm range's bandwidth against the
 transistors. The model reads 0.551, 0.404 and 1.039 MHz at tt, ss_cold and ff_hot against
-0.497, 0.303 and 0.971 MHz, errors of 15.2, 33.2 and 9.5 %, which no row bounds. The
-power-down current is mostly conductance that the simulator adds, its minimum conductance
-(gmin) across the extracted cells' junctions and the 1 pS from every node to ground
-(rshunt) that the whole circuit's configuration sets, and it is judged as simulated.
+0.497, 0.303 and 0.971 MHz, errors of 15.2, 33.2 and 9.5 %, which no row bounds. At tt
+and ss_cold the power-down current is mostly conductance that the simulator adds, its
+minimum conductance (gmin) across the extracted cells' junctions and the 1 pS from every
+node to ground (rshunt) that the whole circuit's configuration sets. At ff_hot much of it
+is the devices' own leakage, which grows with temperature. It is judged as simulated.
 
 `signoff/pending` holds the rows missed in run S9, each with its figure and reason, and
 the parts not built yet (the drawn top cell and its configuration). Five planted faults
